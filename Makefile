@@ -1,9 +1,8 @@
-# rudlow: make builds, make loop runs the whole loop at typical, make check is what CI runs
-
 SHELL := /bin/bash
 IVERILOG ?= iverilog -g2012
 BUILD := build
 CONFIG := signoff/rudlow.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_VVP := $(BUILD)/rtl/rudlow_ctrl.vvp
 LOOP_VVP := $(BUILD)/tb/loop_cosim.vvp
@@ -13,7 +12,7 @@ RETENTION_TB_VVP := $(BUILD)/model/retention_tb.vvp
 
 .PHONY: all loop check tests signoff clean
 
-all: $(RTL_VVP) $(LOOP_VVP) $(CTRL_TB_VVP) $(MARGIN_VVP) $(RETENTION_TB_VVP) spice/rudlow_array.spice
+all: $(RTL_VVP) $(LOOP_VVP) $(CTRL_TB_VVP) $(MARGIN_VVP) $(RETENTION_TB_VVP) spice/rudlow_array.spice benches/array_power_up.spice
 
 $(RTL_VVP): rtl/rudlow_ctrl_cosim.sv rtl/rudlow_ctrl.sv
 	@mkdir -p $(@D)
@@ -38,14 +37,19 @@ $(RETENTION_TB_VVP): model/rudlow_retention.sv tests/model/retention_tb.sv
 spice/rudlow_array.spice: spice/make_array.py
 	python3 $< > $@
 
+benches/array_power_up.spice: spice/make_array.py
+	python3 $< --power-up > $@
+
+# both patterns at the typical corner, nominal devices
 loop: all
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner tt --samples 0
 
 tests: all
 	python3 -m pytest -q tests
 
+# every configuration runs whole, and the target fails if any of them failed
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: tests signoff
 

@@ -5,12 +5,13 @@
 .include ../spice/rudlow_column.spice
 .include ../spice/rudlow_wordline.spice
 .include array_load.spice
+.include array_power_up.spice
 
-.param vdd=1.8 vref=1.2
+.param vdd=1.8 vref=1.2 pattern=0
 
 * a storage node holds under a femtocoulomb, so the default charge tolerance let one long
-* step carry every idle cell of the array into its other state; these keep such steps out
-.options abstol=1e-15 chgtol=1e-17
+* step carry every idle cell of the array into its other state; chgtol keeps such steps out
+.options klu chgtol=1e-17
 .param cycle=30.517578u
 
 * supplies and reference
@@ -74,33 +75,39 @@ rclock clock_source clock 1k
 cclock clock 0 5f
 
 * controller RTL and the test sequencer in one Icarus image
-ain [clock fail7 fail6 fail5 fail4 fail3 fail2 fail1 fail0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0]
-+ [clock_d fail_d7 fail_d6 fail_d5 fail_d4 fail_d3 fail_d2 fail_d1 fail_d0 dout_d15 dout_d14 dout_d13 dout_d12 dout_d11 dout_d10 dout_d9 dout_d8 dout_d7 dout_d6 dout_d5 dout_d4 dout_d3 dout_d2 dout_d1 dout_d0] to_logic
-alogic [clock_d fail_d7 fail_d6 fail_d5 fail_d4 fail_d3 fail_d2 fail_d1 fail_d0 dout_d15 dout_d14 dout_d13 dout_d12 dout_d11 dout_d10 dout_d9 dout_d8 dout_d7 dout_d6 dout_d5 dout_d4 dout_d3 dout_d2 dout_d1 dout_d0]
-+ [code_d4 code_d3 code_d2 code_d1 code_d0 bypass_d write_d strobe_d read_mode_d window_d done_d
+* pattern 0 is the checkerboard, 1 its inverse
+vpattern pattern_level 0 {pattern*vdd}
+
+ain [clock pattern_level fail7 fail6 fail5 fail4 fail3 fail2 fail1 fail0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0]
++ [clock_d pattern_d fail_d7 fail_d6 fail_d5 fail_d4 fail_d3 fail_d2 fail_d1 fail_d0 dout_d15 dout_d14 dout_d13 dout_d12 dout_d11 dout_d10 dout_d9 dout_d8 dout_d7 dout_d6 dout_d5 dout_d4 dout_d3 dout_d2 dout_d1 dout_d0] to_logic
+alogic [clock_d pattern_d fail_d7 fail_d6 fail_d5 fail_d4 fail_d3 fail_d2 fail_d1 fail_d0 dout_d15 dout_d14 dout_d13 dout_d12 dout_d11 dout_d10 dout_d9 dout_d8 dout_d7 dout_d6 dout_d5 dout_d4 dout_d3 dout_d2 dout_d1 dout_d0]
++ [code_d4 code_d3 code_d2 code_d1 code_d0 bypass_d write_d strobe_d read_mode_d window_d reading_d done_d
 + data_odd_d data_even_d wl_d15 wl_d14 wl_d13 wl_d12 wl_d11 wl_d10 wl_d9 wl_d8 wl_d7 wl_d6 wl_d5 wl_d4 wl_d3 wl_d2 wl_d1 wl_d0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tb/loop_cosim.vvp"]
 
-* access timing in native XSPICE gates, which ngspice takes back itself on a rejected step. Each
-* strobe from the image turns precharge off for 80 ns. In write mode write_enable is on from 2 to
-* 70 ns and the selected rows' wordlines from 10 to 60 ns; in read mode the selected row's wordline
-* is on from 2 to 22 ns and sense_enable from 17 ns until the strobe falls.
-astrobe_2 strobe_d strobe_2 late_2n
+* access edges from native XSPICE gates, which ngspice takes back itself on a rejected step
+* each strobe from the image is one access, and every edge costs its time points, so edges
+* that a real access can share are given together. A write turns precharge off, write_enable
+* and the selected wordlines on at once, drops the wordlines at 40 ns and gives the bitlines
+* back to precharge at 50 ns. A read turns precharge off and one wordline on at once, drops
+* the wordline and fires the sense latch at 20 ns and precharges again at 30 ns. The latch
+* holds its answer until the next access starts, so the strobe's fall moves nothing analog.
 astrobe_10 strobe_d strobe_10 late_10n
-astrobe_17 strobe_d strobe_17 late_17n
-astrobe_22 strobe_d strobe_22 late_22n
-astrobe_60 strobe_d strobe_60 late_60n
-astrobe_70 strobe_d strobe_70 late_70n
-astrobe_80 strobe_d strobe_80 late_80n
-ainv_22 strobe_22 strobe_22_n gate_inv
-ainv_60 strobe_60 strobe_60_n gate_inv
-ainv_70 strobe_70 strobe_70_n gate_inv
-ainv_80 strobe_80 strobe_80_n gate_inv
+astrobe_20 strobe_d strobe_20 late_20n
+astrobe_30 strobe_d strobe_30 late_30n
+astrobe_40 strobe_d strobe_40 late_40n
+astrobe_50 strobe_d strobe_50 late_50n
+ainv_10 strobe_10 strobe_10_n gate_inv
+ainv_20 strobe_20 strobe_20_n gate_inv
+ainv_30 strobe_30 strobe_30_n gate_inv
+ainv_40 strobe_40 strobe_40_n gate_inv
+ainv_50 strobe_50 strobe_50_n gate_inv
 awrite_mode read_mode_d write_mode gate_inv
-aprecharge_off [strobe_d strobe_80_n] precharge_d gate_and
-awrite_enable [strobe_2 strobe_70_n write_mode] write_enable_d gate_and
-awrite_pulse [strobe_10 strobe_60_n write_mode] write_pulse gate_and
-aread_pulse [strobe_2 strobe_22_n read_mode_d] read_pulse gate_and
+awrite_enable [strobe_d strobe_50_n write_mode] write_enable_d gate_and
+awrite_pulse [strobe_d strobe_40_n write_mode] write_pulse gate_and
+aread_pulse [strobe_d strobe_20_n read_mode_d] read_pulse gate_and
+aread_precharge [strobe_d strobe_30_n read_mode_d] read_precharge gate_and
+aprecharge_off [write_enable_d read_precharge] precharge_d gate_or
 aenable [write_pulse read_pulse] wl_enable gate_or
 awl0 [wl_d0 wl_enable] wl_g0 gate_and
 awl1 [wl_d1 wl_enable] wl_g1 gate_and
@@ -118,21 +125,21 @@ awl12 [wl_d12 wl_enable] wl_g12 gate_and
 awl13 [wl_d13 wl_enable] wl_g13 gate_and
 awl14 [wl_d14 wl_enable] wl_g14 gate_and
 awl15 [wl_d15 wl_enable] wl_g15 gate_and
-asense [strobe_17 read_mode_d] sense_enable_d gate_and
-.model late_2n d_buffer(rise_delay=2n fall_delay=1p)
+aaccess_start [strobe_d strobe_10_n] access_start gate_and
+asense read_mode_d strobe_20 NULL access_start sense_enable_d sense_enable_n_d sense_flop
+.model sense_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model late_10n d_buffer(rise_delay=10n fall_delay=1p)
-.model late_17n d_buffer(rise_delay=17n fall_delay=1p)
-.model late_22n d_buffer(rise_delay=22n fall_delay=1p)
-.model late_60n d_buffer(rise_delay=60n fall_delay=1p)
-.model late_70n d_buffer(rise_delay=70n fall_delay=1p)
-.model late_80n d_buffer(rise_delay=80n fall_delay=1p)
+.model late_20n d_buffer(rise_delay=20n fall_delay=1p)
+.model late_30n d_buffer(rise_delay=30n fall_delay=1p)
+.model late_40n d_buffer(rise_delay=40n fall_delay=1p)
+.model late_50n d_buffer(rise_delay=50n fall_delay=1p)
 .model gate_inv d_inverter(rise_delay=1p fall_delay=1p)
 .model gate_and d_and(rise_delay=1p fall_delay=1p)
 .model gate_or d_or(rise_delay=1p fall_delay=1p)
 
-aout [code_d4 code_d3 code_d2 code_d1 code_d0 bypass_d write_d precharge_d write_enable_d sense_enable_d window_d done_d
+aout [code_d4 code_d3 code_d2 code_d1 code_d0 bypass_d write_d precharge_d write_enable_d sense_enable_d window_d reading_d done_d
 + data_odd_d data_even_d wl_g15 wl_g14 wl_g13 wl_g12 wl_g11 wl_g10 wl_g9 wl_g8 wl_g7 wl_g6 wl_g5 wl_g4 wl_g3 wl_g2 wl_g1 wl_g0]
-+ [code_drive4 code_drive3 code_drive2 code_drive1 code_drive0 bypass_drive write_drive precharge_drive write_enable_drive sense_enable_drive window done
++ [code_drive4 code_drive3 code_drive2 code_drive1 code_drive0 bypass_drive write_drive precharge_drive write_enable_drive sense_enable_drive window reading done
 + data_odd_drive data_even_drive wl_drive15 wl_drive14 wl_drive13 wl_drive12 wl_drive11 wl_drive10 wl_drive9 wl_drive8 wl_drive7 wl_drive6 wl_drive5 wl_drive4 wl_drive3 wl_drive2 wl_drive1 wl_drive0] to_analog
 
 * controller outputs into the IP
@@ -149,6 +156,7 @@ rprecharge precharge_drive precharge_n 1k
 rwrite_enable write_enable_drive write_enable 1k
 rsense_enable sense_enable_drive sense_enable 1k
 rwindow window 0 1meg
+rreading reading 0 1meg
 rdone done 0 1meg
 rdata_even data_even_drive data_even 1k
 rdata_odd data_odd_drive data_odd 1k
@@ -174,11 +182,27 @@ rwl15 wl_drive15 wl_in15 1k
 
 .control
 set num_threads=1
-save v(vrail) v(window) v(done) i(vdd) i(vref) i(varray)
+
+* Storage nodes at a low rail carry picoamperes, and with the truncation tolerance that
+* XSPICE gives back (xtrtol 7) one long step landed idle array cells and canaries in their
+* other state during the search. The reads are at vdd and cost most of their points on
+* their edges, so they alone run with it. The stops come before the saves because they
+* share one numbering, and the first stop is deleted by its number.
+stop when v(reading) > 0.9
 stop when v(done) > 0.9
+save v(vrail) v(window) v(reading) v(done) v(precharge_n) i(vdd) i(vref) i(varray)
+
 * steps of at most 1 us, the Icarus image's tick, so that a rejected step never takes d_cosim's time back
 tran 0.1u 7m 0 1u
-rusage time
+let last = length(time) - 1
+if v(reading)[last] > 0.9 and v(done)[last] < 0.9
+  delete 1
+  set xtrtol=7
+  resume
+end
+rusage all
+
+meas tran write_rail find v(vrail) when v(precharge_n)=0.9 rise=1
 meas tran window_open when v(window)=0.9 rise=1
 meas tran window_close when v(window)=0.9 fall=1
 meas tran rail avg v(vrail) from=$&window_open to=$&window_close
@@ -188,7 +212,8 @@ meas tran array avg i(varray) from=$&window_open to=$&window_close
 let rail_mv = rail*1000
 let istandby_ua = (-supply - reference - array)*1e6
 let iarray_ua = array*1e6
-print rail_mv istandby_ua iarray_ua
+let write_rail_mv = write_rail*1000
+print rail_mv istandby_ua iarray_ua write_rail_mv
 .endc
 
 .end

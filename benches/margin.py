@@ -13,9 +13,9 @@ SUPPLIES = (0.30, 0.40, 0.50)
 CELLS = 500
 SWEEP_STEP = 0.005
 CYCLE = 30.517578e-6
-SETTLE_CYCLES = 75  # entry at cycle 2; the longest loop-bench search seen, code 31 to 15 at sf_hot, parks by about cycle 55
+SETTLE_CYCLES = 56  # sleep at cycle 2; the longest search at the sweep's set levels settles about 43 cycles later
 THRESHOLD = 4
-START_CODE = 21
+START_CODE = 0
 
 ROOT = Path.cwd()
 WORK = Path(os.environ.get("SIGNOFF_DIR", "build/margin"))
@@ -101,6 +101,10 @@ def settle_deck(header, netlist):
 {parents}
 .include {ROOT / 'benches' / 'array_load.spice'}
 .param cycle={CYCLE}
+
+* a canary's storage node holds under a femtocoulomb, so chgtol keeps long steps from
+* carrying idle canaries into their other state
+.options klu chgtol=1e-17
 
 vdd vdd 0 {{vdd}}
 vref vref_source 0 {{vref}}

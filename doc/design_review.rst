@@ -41,8 +41,11 @@ schematic simulation.
    * - R4
      - blocking
      - A start code below the failure point walks the rail blindly under the threshold set.
-     - Superseded by S1: the whole descent is paced and watched, so no blind walk remains.
-     - Controller test with start codes 0, below and at the failing code (passes).
+     - The descent from code 31 is a walk of one code a cycle that watches a lookout set
+       at least 80 mV above the threshold set, and a failure of the group at the first paced
+       decision returns the code to 31 with a rewrite.
+     - Controller test with start codes 0, 12 and 31 at thresholds 0, 4 and 7, and with the
+       start code below and at the failing code (passes).
    * - R5
      - serious
      - After a rewrite the stale failure raises the code again, cycle after cycle.
@@ -73,8 +76,9 @@ schematic simulation.
    * - R10
      - serious
      - The CPU plan exceeds the CI budget.
-     - Loop CPU budget of 20 minutes, one fixed start code, ``tmax`` set, two mismatch samples.
-     - CPU time of the loop and of CI in each closing note. Worst flip times from ``signoff sim`` runs of the sweep: tt 1.13 us, ss_cold 12.57 us (set 7, over the 12 us budget), ff_hot 0.39 us, sf_hot 1.32 us, fs_hot 0.36 us. Open at ss_cold.0
+     - Loop CPU budget of 20 minutes a run, one fixed start code and threshold for every
+       corner, ``tmax`` set, two mismatch samples.
+     - CPU time of the loop and of CI in each closing note; see V1 for the loop's figures.
    * - R11
      - minor
      - With no failure down to code 0 the controller trusts a dead canary.
@@ -83,16 +87,20 @@ schematic simulation.
    * - R12
      - minor
      - A 20 us hold cannot show a rail under the tail at tt and ss.
-     - The margin row carries the static guarantee.
-     - ``margin`` row. Worst flip times from ``signoff sim`` runs of the sweep: tt 1.13 us, ss_cold 12.57 us (set 7, over the 12 us budget), ff_hot 0.39 us, sf_hot 1.32 us, fs_hot 0.36 us. Open at ss_cold.2
+     - The margin row carries the static guarantee, and the datasheet will say what each
+       row shows.
+     - ``margin`` row at every corner. Open while the margin row is open; the datasheet is
+       not written yet.
    * - S1
      - serious
      - With start code 0 the walk drops one code a cycle and reacts three codes late, 30 mV
        under the tail, so weak cells can flip before the search settles.
-     - The descent from code 31 runs at the search's pace, one code every three cycles
-       with a decision before each step. ``start_code`` now only sets the floor park.
-     - Controller test: with start code 0 the lowest code reached is the failing code (passes).
-       Done in the RTL; the loop bench sees no code below the failing one.
+     - The walk watches a lookout set that fails at least 80 mV above the threshold set at
+       every corner, and sees it through the same synchroniser, so it ends at most three
+       codes under the lookout's failure voltage and never under the threshold set.
+     - Controller test: ``lookout_walk_end`` (lookout exactly 80 mV up, flipping within
+       three cycles) and ``fs_hot_threshold_0`` and ``_1`` end the walk above the failing
+       code (passes).
    * - S2
      - serious
      - One canary a set spreads as much as an array cell, so one strong canary lets the
@@ -121,7 +129,8 @@ Review of the changed plan
 The changes above (paced descent, four canaries a set with replica-biased stress, the
 regulator's compensation for the array's capacitance, the gated sense-amplifier isolation)
 were read by one more reviewer with no part in them, by hand calculation and without
-simulation. Its findings are open in this cut and stand in ``signoff/pending``.
+simulation. The controller's findings are closed in the RTL and its test. The rest stand in
+``signoff/pending`` while they are open.
 
 .. list-table::
    :header-rows: 1
@@ -140,9 +149,10 @@ simulation. Its findings are open in this cut and stand in ``signoff/pending``.
        the search parks on the failing code and the parked monitor raises it later.
      - A verify phase: rewrite at the parked code and watch about four cycles before
        ``settled`` rises.
-     - Controller test with a plant whose flip delay follows the overdrive; loop at
-       ss_cold. Open: at ss_cold the loop's first pattern parked at code 18 and its hold
-       then saw the failure group or the code move (settled 0), in two runs.
+     - Controller test: ``overdrive_*``, a plant whose flip takes 12 us plus 36 us over the
+       square root of the overdrive in mV, from 0.25 to 19 mV under the failure voltage,
+       parks one code above the failing code in every case (passes). Loop at ss_cold: see
+       the loop rows in the README.
    * - N2
      - serious
      - ``sleep`` is not synchronised, so its flops can split on an edge: waking from the
@@ -150,8 +160,12 @@ simulation. Its findings are open in this cut and stand in ``signoff/pending``.
        bypass at code 10 (a blind start); or entry can leave ``bypass`` set through standby.
      - Two-flop synchroniser on ``sleep`` for the state machine, bypass output ORed with
        ``not sleep``, and code 31 forced in AWAKE.
-     - Directed controller test and a crossing check. Open; the loop bench moves ``sleep``
-       a quarter cycle from the clock edges, so it cannot show this.
+     - Two-flop synchroniser on ``sleep``, ``bypass`` ORed with ``sleep`` low, and code 31
+       forced while awake. Controller test: ``sleep_on_edge_entry`` and
+       ``sleep_on_edge_wake`` move ``sleep`` exactly on an edge, each run for both
+       outcomes of the first flop, and the wake cases in mid-walk, mid-search and
+       mid-verify each park correctly on the next entry (passes). A simulation cannot show a
+       flop splitting; the synchroniser is what prevents it.
    * - N3
      - serious
      - The n-side stress is mirrored from a pfet replica, so the '1' node fails where the
@@ -166,7 +180,9 @@ simulation. Its findings are open in this cut and stand in ``signoff/pending``.
        At about 3.6 uA of rail load the undershoot model gives a rail near 0.62 to 0.67 V,
        within the sets' failure range; a latched flip then parks at ``ceiling``.
      - Hold ``canary_write`` through entry and one more cycle; measure entry at every corner.
-     - Entry run at every corner printing the undershoot; loop at ss_cold with mismatch. Open.
+     - ``canary_write`` stays high from the edge at which the bypass opens until three edges
+       later. Controller test ``entry_write_held`` with a 600 mV undershoot (passes). The
+       entry's undershoot at every corner is not yet printed by any bench.
    * - N5
      - minor
      - The paced descent adds about 1.2 ms over two patterns, so the loop run exceeds its
@@ -174,3 +190,130 @@ simulation. Its findings are open in this cut and stand in ``signoff/pending``.
      - Measure it; if over, let ``start_code`` bound a watched fast walk.
      - CPU time of the loop run in the closing note. Open: the first search alone takes
        40 to 50 minutes a run, and the stretch after the first wake over 20 more.
+
+Review of the first whole loop
+------------------------------
+
+The first transistor cut was reviewed by reading its netlists, benches and records and by
+running its short benches at the five corners and scratch copies of the loop deck. The
+plan now carries each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - V1
+     - blocking
+     - No loop run ended. A time point cost about 0.22 s and each array access about 900
+       points, so a run took over two hours.
+     - KLU, ``chgtol=1e-17`` and the default ``abstol``; accesses with shared edges; one
+       pattern a run; the operating point given the array's state; truncation loosened
+       for the reads alone; bench limit of 30 minutes.
+     - Each loop run prints ngspice's time points, iterations and CPU time (``rusage``).
+       LOOP_CPU_STATUS
+   * - V2
+     - blocking
+     - The canaries do not track the tail: set 4 fails at 595 to 730 mV while the 32 kb
+       tail runs from 244 mV to above 500 mV.
+     - Stress per attacked device, 35 us flip budget, taps from a canary Monte Carlo,
+       nominal rail 100 mV above the tail.
+     - ``canary_sweep`` and ``margin`` at every corner. Open: the canary stress is not
+       redesigned yet (``signoff/pending``).
+   * - V3
+     - serious
+     - Every search walked from code 31 at three cycles a code, and ``start_code`` only set
+       the floor park.
+     - Lookout walk down to ``start_code``, then the paced search.
+     - Controller test at start codes 0, 12 and 31 for thresholds 0, 4 and 7 (passes).
+       The loop bench runs with start code 0.
+   * - V4
+     - serious
+     - The margin bench sweeps fixed supplies of 0.30, 0.40 and 0.50 V, so at fs_hot the
+       tail lies above the sweep and the row has no value.
+     - Supplies that follow the corner, fitted where at most 1% of lobes are clipped.
+     - ``margin`` at fs_hot. Open (``signoff/pending``).
+   * - V5
+     - serious
+     - Eight simulations at once filled the 24 GB machine and a butterfly run was killed.
+     - 2.5 GB a run at most, saved nodes cut to what the figures need.
+     - LOOP_MEMORY_STATUS
+   * - V6
+     - serious
+     - The loop deck's operating point failed and left every array cell metastable, so the
+       first pattern was written at 1.57 V.
+     - The operating point holds every array cell in the opposite of its written state
+       (``.ic``, generated with the array), and the first write waits one cycle after
+       reset.
+     - The loop prints ``write_rail_mv``, the rail at the first write. WRITE_RAIL_STATUS
+   * - V7
+     - minor
+     - ``make check`` ran signoff on one configuration only.
+     - ``make check`` runs ``signoff run`` on each configuration in ``signoff/``.
+     - CI log: both ``signoff/rudlow.toml`` and ``signoff/rudlow_canary_core.toml`` run.
+   * - V8
+     - minor
+     - Rows R10 and R12 of this table carried text pasted from R1.
+     - Both rows rewritten.
+     - Reading of this table.
+   * - V9
+     - minor
+     - The saving is small at room temperature (about 0.06 uA at tt against a fixed
+       0.66 V rail) and large at ff_hot (about 3.4 uA).
+     - None in scope; the datasheet states the saving per corner.
+     - Datasheet, not written yet.
+   * - V10
+     - serious
+     - The sequencer counted read errors that the array did not make (16 at tt).
+     - ``dout`` is taken two ticks after the strobe, and the sense latch holds its answer
+       until the next access.
+     - A scratch run that expects a wrong bit in one column of the first row counted
+       exactly one error, with every other bit of four rows read right. READ_STATUS
+
+Review of the changed plan
+--------------------------
+
+One reviewer read the changed plan with its measured figures and worked cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - W1
+     - blocking
+     - At the first cut's rate one pattern of the changed controller costs about
+       97 CPU-minutes for both patterns at tt.
+     - Cheaper time points, start code 0 with the lookout walk, one pattern a run.
+     - Loop CPU time at every corner; see V1.
+   * - W2
+     - serious
+     - The sf_hot tail (244 mV) lies below the DAC's range, so the lowest park is code 1.
+     - Target the higher of the tail plus its margin and code 1.
+     - ``margin`` and ``loop`` at sf_hot. Open with V2.
+   * - W3
+     - blocking
+     - A 30 to 60 mV window is narrower than the canary spread plus the code step.
+     - Taps placed so that the set's failure voltage clears the tail by 30 mV in 99.9% of
+       samples, nominal rail about 100 mV above the tail.
+     - Canary Monte Carlo at every corner. Open with V2.
+   * - W4
+     - serious
+     - Stress through off pass gates flips a canary in milliseconds at ss_cold.
+     - Biased nfet stress sized for a 25 us flip at ss_cold, 20 mV under.
+     - ``canary_sweep`` flip times at every corner. Open with V2.
+   * - W5
+     - minor
+     - "Threshold + 3" is not 80 mV above the threshold set at fs_hot for thresholds 0 and
+       1, and the return to 31 named no rewrite.
+     - Lookout per threshold from the five-corner sweep, rewrite on every return to 31.
+     - Controller test ``fs_hot_threshold_0`` and ``_1`` (the walk ends at code 21 against
+       a failing code of 18) and ``rewrite_on_return`` (passes).

@@ -68,29 +68,40 @@ step to 1 us, so a rejected step can never take the time back by a whole tick. T
 small decks then ran with no error, and so did the first 1.2 ms of the loop at tt. The image
 sees its inputs and sends its outputs up to one tick late, 3% of the 30.5 us clock.
 
-The loop stalls after the first wake
-------------------------------------
+Array accesses cost a minute each
+---------------------------------
 
-Not fixed. With the 1 us tick the sequencer first ran each write and read phase for a whole
-tick, so the bitlines floated for 3 to 5 us at each access, with precharge off and the sense
-latch's tail open, where they had floated for about 30 ns. At fs_hot the hold, the wake and
-the 16 reads of the first pattern then took 64 minutes of a run that had reached the end of
-its search in 41, and none of the seven runs (five corners, two mismatch samples) had ended
-after 105 minutes, against the bench's limit of 110. The image now gives one strobe per
-access, and XSPICE gates in the deck time it in nanoseconds: precharge off for 80 ns, then
-either write_enable and a 50 ns wordline, or a 20 ns wordline with sense_enable from 17 ns
-until the strobe falls. ngspice takes those gates back itself when it rejects a step, and a
-small deck of the same gates gave the edges within 0.1 ns of these times. That did not cure
-the stall: in the CI run of this version the first searches ended after 40 to 50 minutes as
-before, and at fs_hot the stretch after the first hold had not ended 20 minutes later, when
-the run was stopped. So the long access phases were not the cause, or not the only one.
-Scratch runs at tt then split that stretch, with a sequencer that writes, enters sleep for
-six cycles at code 31, wakes and reads, on one core each. With this version's deck, 381 us
-up to the end of the wake took 24 minutes (6731 time points, 0.21 s each), and the wake's
-two cycles 3.5 minutes of it; the 16 reads that follow had not ended 20 minutes later. The
-deck and sequencer of the earlier version (1 ps tick, 30 ns reads, 2 us step limit) behaved
-the same: 2.75 minutes for the wake, and 23 minutes into its reads without an end. The reads
-are the slow part in both, and their cause is still to be found.
+The loop bench stalled after the first wake, in its 16 reads. Nothing was wrong with the
+reads. Each access cost 650 to 700 accepted time points, packed into the first 2 ns after
+each of its edges (steps of 1 to 40 ps while the wordline driver, the bitlines and the sense
+latch switch), and with the default sparse solver and ``abstol=1e-15`` a point cost about
+0.21 s, so one read took over two minutes. The deck now uses KLU with ``chgtol=1e-17`` and
+the default ``abstol``, and gives each access only the edges that a real access needs, with
+edges that can coincide given together. The sense latch holds its answer until the next
+access, so the strobe's fall moves nothing. XSPICE forces ``trtol`` to 1 in any deck with
+``A`` devices; in scratch runs at tt of the same two writes and four reads (30 us) the
+accepted points fell from 3714 with ``trtol`` at 1 to 1916 with it given back at 7
+(``set xtrtol=7``), and to 1869 with the shared edges, about 215 a read. A whole pattern at
+``trtol`` 1 still took 17,385 points and 31 CPU-minutes, 45% of them in the reads.
+
+A looser truncation tolerance cannot be kept through the search, where the rail sits near
+0.7 V and the storage nodes carry picoamperes. In scratch runs of a whole pattern at tt with
+``xtrtol`` 7 every array cell changed state in one 15 ns step in mid-search, at a 0.70 V
+rail, so all 256 bits read back wrong. With ``xtrtol`` 3 half the array flipped, and
+trapezoidal integration parked at code 23, where the group had failed at 0.74 V. The loop deck therefore keeps
+``trtol`` at 1 until the wake and gives it back (7) only for the reads at vdd, by stopping
+the transient when the sequencer's ``reading`` output rises.
+
+Read errors that the array did not make
+---------------------------------------
+
+The first loop runs that ended counted 16 read errors at tt while every storage node held its
+data and every read was right on the analog ``dout`` nodes. The sequencer took ``dout`` one
+tick after the strobe, and the image receives a change of its inputs up to a tick after the
+deck makes it, so a read could be compared with the latch's previous answer. The sequencer
+now takes ``dout`` two ticks after the strobe, and the latch holds its answer until the next
+access. A scratch run that expects a wrong bit in one column of the first row counted exactly
+that one error, with the sixteen bits of each row read right.
 
 Sense amplifier held the standby rail near vdd
 ----------------------------------------------
@@ -110,17 +121,21 @@ inverted. A debug run showed every cell of the array change state between two ti
 44 ns apart, 16 us into the hold at 0.68 V, with no signal moving. A storage node holds
 under a femtocoulomb, far below ngspice's default charge tolerance of 10 fC, so the
 truncation check accepted a step over which Newton's method landed in the cells' other
-state. The loop deck now sets ``abstol=1e-15`` and ``chgtol=1e-17``. The canary sweep met
-the same effect in idle canary sets and sets tighter tolerances of its own.
+state. The loop deck sets ``chgtol=1e-17``. It first also set ``abstol=1e-15``, which with
+KLU doubled the iterations a point; with ``trtol`` at 1 the default ``abstol`` keeps every
+cell, and it is what the deck now uses (see the next entries for ``trtol``). The canary
+sweep met the same effect in idle canary sets and sets tighter tolerances of its own.
 
-The array starts at its metastable point
-----------------------------------------
+The array started at its metastable point
+-----------------------------------------
 
-The operating point puts every array cell at the metastable point, 0.73 V on both storage
-nodes, and the 256 cells then draw about 3.8 mA through the bypass until they are written.
-The rail sits at 1.57 V, not 1.8 V, during the first write of the loop bench. This is not
-fixed in this cut: the cells are written correctly at that rail, and the rail returns to
-1.8 V within the write, but the first pattern is not written at exactly 1.8 V.
+The controller's outputs are all low until its first step, so at the operating point the
+bypass is open, the rail sits near the code-0 level and every array cell rests at its
+metastable point, 0.23 V on both storage nodes. When the bypass closed, the 256 cells drew
+about 3.8 mA and the first pattern was written at 1.57 V instead of 1.8 V. The loop deck now
+gives the operating point a state for every cell, the opposite of the bit that the pattern
+will write, through ``.nodeset`` lines generated with the array, so the cells are resolved
+before the rail rises to vdd and every cell must be written.
 
 Entry and one-code settling miss their budgets
 ----------------------------------------------

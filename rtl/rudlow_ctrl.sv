@@ -21,24 +21,34 @@ module rudlow_ctrl (
   typedef enum logic [2:0] {
     AWAKE,
     ENTRY,
+    WALK,
     SEARCH,
+    VERIFY,
     CLIMB,
-    PARKED,
-    WAKE
+    PARKED
   } state_t;
 
   localparam logic [4:0] TOP_CODE = 5'd31;
 
+  // Lookout set for each threshold, threshold 7 in the top nibble and 8 for none. It is the
+  // lowest set that fails at least 80 mV above the threshold set at every corner of the canary
+  // sweep, and must be set again whenever the canaries change.
+  localparam logic [31:0] LOOKOUT = {4'd8, 4'd8, 4'd7, 4'd7, 4'd6, 4'd5, 4'd5, 4'd5};
+
   state_t     state;
   logic [1:0] reset_sync;
   logic       reset_n;
-  logic [7:0] fail_meta;
+  logic       sleep_meta;
+  logic       sleep_sync;
   logic [7:0] fail_sync;
   logic [7:0] group;
+  logic [3:0] lookout;
   logic       group_fail;
-  logic [1:0] pace;
-  logic [1:0] hold;
+  logic       lookout_fail;
+  logic       bypass_hold;
+  logic       first_decision;
   logic       strike;
+  logic [2:0] count;
 
   // reset release
   always_ff @(posedge clk or negedge rst_n)
@@ -47,80 +57,114 @@ module rudlow_ctrl (
 
   assign reset_n = reset_sync[1];
 
-  // fail synchroniser
+  // sleep and fail synchronisers
+  // Every fail sample is used one edge after it is taken, which gives the flop a full cycle to
+  // resolve, and sleep gets two flops because every state flop depends on it.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      fail_meta <= '0;
-      fail_sync <= '0;
+      sleep_meta <= 1'b0;
+      sleep_sync <= 1'b0;
+      fail_sync  <= '0;
     end else begin
-      fail_meta <= fail;
-      fail_sync <= fail_meta;
+      sleep_meta <= sleep;
+      sleep_sync <= sleep_meta;
+      fail_sync  <= fail;
     end
 
-  // failure group
+  // failure group and lookout
   always_comb
     for (int set = 0; set < 8; set++)
       group[set] = (set <= threshold);
 
-  assign group_fail = |(fail_sync & group);
+  assign lookout      = LOOKOUT[4 * threshold +: 4];
+  assign group_fail   = |(fail_sync & group);
+  assign lookout_fail = !lookout[3] && fail_sync[lookout[2:0]];
+
+  // The bypass closes as soon as sleep falls, ahead of the synchroniser, so a wake never
+  // waits on the state machine.
+  assign bypass = bypass_hold || !sleep;
 
   // search and park
-  // A decision is taken at the third edge after a code change, when fail_sync
-  // holds the sample of the edge after the change, so a canary has one full
-  // cycle to flip and the search never goes below the first failing code.
+  // A paced decision is taken at the third edge after a code change or the end of a write, on
+  // the sample of the second edge. count runs the pace, the entry and the verify and hold windows.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      state        <= AWAKE;
-      code         <= TOP_CODE;
-      bypass       <= 1'b1;
-      canary_write <= 1'b1;
-      settled      <= 1'b0;
-      floor        <= 1'b0;
-      ceiling      <= 1'b0;
-      pace         <= '0;
-      hold         <= '0;
-      strike       <= 1'b0;
-    end else if (!sleep && state != AWAKE && state != WAKE) begin
-      // the bypass closes one edge ahead of everything else
-      bypass <= 1'b1;
-      state  <= WAKE;
+      state          <= AWAKE;
+      code           <= TOP_CODE;
+      bypass_hold    <= 1'b1;
+      canary_write   <= 1'b1;
+      settled        <= 1'b0;
+      floor          <= 1'b0;
+      ceiling        <= 1'b0;
+      first_decision <= 1'b1;
+      strike         <= 1'b0;
+      count          <= '0;
+    end else if (!sleep_sync && state != AWAKE) begin
+      // the rest follows in AWAKE, one edge after the bypass
+      bypass_hold <= 1'b1;
+      state       <= AWAKE;
     end else begin
       case (state)
-        AWAKE:
-          if (sleep) begin
-            bypass       <= 1'b0;
-            canary_write <= 1'b0;
-            pace         <= '0;
-            state        <= ENTRY;
+        AWAKE: begin
+          code           <= TOP_CODE;
+          canary_write   <= 1'b1;
+          settled        <= 1'b0;
+          floor          <= 1'b0;
+          ceiling        <= 1'b0;
+          first_decision <= 1'b1;
+          strike         <= 1'b0;
+          count          <= '0;
+          if (sleep_sync && code == TOP_CODE) begin
+            bypass_hold <= 1'b0;
+            state       <= ENTRY;
           end else begin
-            bypass       <= 1'b1;
-            canary_write <= 1'b1;
+            bypass_hold <= 1'b1;
+          end
+        end
+
+        // discharge to code 31, with the canaries written one cycle beyond it
+        ENTRY:
+          if (count != 3'd2) begin
+            count <= count + 3'd1;
+          end else begin
+            canary_write <= 1'b0;
+            count        <= '0;
+            if (lookout[3] || start_code == TOP_CODE) state <= SEARCH;
+            else                                      state <= WALK;
           end
 
-        // rail discharge from vdd to code 31
-        ENTRY:
-          if (pace == 2'd1) begin
-            pace  <= '0;
+        // one code a cycle down to start_code, stopped by the lookout
+        WALK:
+          if (lookout_fail) begin
+            count <= 3'd1;
             state <= SEARCH;
           end else begin
-            pace <= pace + 2'd1;
+            code <= code - 5'd1;
+            if (code - 5'd1 == start_code) state <= SEARCH;
           end
 
         SEARCH:
-          if (pace != 2'd2) begin
-            pace <= pace + 2'd1;
+          if (canary_write) begin
+            canary_write <= 1'b0;
+            count        <= '0;
+          end else if (count != 3'd2) begin
+            count <= count + 3'd1;
           end else begin
-            pace <= '0;
-            if (group_fail) begin
+            count          <= '0;
+            first_decision <= 1'b0;
+            if (group_fail && code == TOP_CODE) begin
               settled <= 1'b1;
+              ceiling <= 1'b1;
               state   <= PARKED;
-              if (code == TOP_CODE) begin
-                ceiling <= 1'b1;
-              end else begin
-                code         <= code + 5'd1;
-                canary_write <= 1'b1;
-                hold         <= 2'd3;
-              end
+            end else if (group_fail && first_decision) begin
+              // The walk passed the failure. The canaries are rewritten on the way back to
+              // 31, since a set that failed would still read failed there.
+              code         <= TOP_CODE;
+              canary_write <= 1'b1;
+            end else if (group_fail) begin
+              code         <= code + 5'd1;
+              canary_write <= 1'b1;
+              state        <= VERIFY;
             end else if (code != 5'd0) begin
               code <= code - 5'd1;
             end else begin
@@ -128,53 +172,64 @@ module rudlow_ctrl (
             end
           end
 
+        // The first three samples after a rewrite can still show the failure it cleared,
+        // so only the next four are watched, and any one of them failing moves the code up.
+        VERIFY: begin
+          canary_write <= 1'b0;
+          if (count >= 3'd3 && group_fail) begin
+            count <= '0;
+            if (code == TOP_CODE) begin
+              settled <= 1'b1;
+              ceiling <= 1'b1;
+              state   <= PARKED;
+            end else begin
+              code         <= code + 5'd1;
+              canary_write <= 1'b1;
+            end
+          end else if (count == 3'd6) begin
+            count   <= 3'd3;
+            settled <= 1'b1;
+            state   <= PARKED;
+          end else begin
+            count <= count + 3'd1;
+          end
+        end
+
         // no failure down to code 0
         CLIMB:
           if (code == start_code) begin
             settled <= 1'b1;
             floor   <= 1'b1;
-            hold    <= 2'd3;
+            count   <= '0;
             state   <= PARKED;
           end else begin
             code <= code + 5'd1;
           end
 
-        // hold counts the edges whose samples may still show a stale failure
-        PARKED:
-          if (canary_write) begin
-            canary_write <= 1'b0;
-          end else if (hold != 2'd0) begin
-            hold <= hold - 2'd1;
-          end else if (!ceiling) begin
-            if (group_fail && strike) begin
-              strike <= 1'b0;
-              if (code == TOP_CODE) begin
-                ceiling <= 1'b1;
-              end else begin
-                code         <= code + 5'd1;
-                canary_write <= 1'b1;
-                hold         <= 2'd3;
-              end
+        // two failing samples in a row move the code up
+        PARKED: begin
+          canary_write <= 1'b0;
+          if (ceiling) begin
+            count <= '0;
+          end else if (count != 3'd3) begin
+            count <= count + 3'd1;
+          end else if (group_fail && strike) begin
+            strike <= 1'b0;
+            if (code == TOP_CODE) begin
+              ceiling <= 1'b1;
             end else begin
-              strike <= group_fail;
+              code         <= code + 5'd1;
+              canary_write <= 1'b1;
+              count        <= '0;
             end
+          end else begin
+            strike <= group_fail;
           end
-
-        WAKE: begin
-          code         <= TOP_CODE;
-          canary_write <= 1'b1;
-          settled      <= 1'b0;
-          floor        <= 1'b0;
-          ceiling      <= 1'b0;
-          pace         <= '0;
-          hold         <= '0;
-          strike       <= 1'b0;
-          state        <= AWAKE;
         end
 
         default: begin
-          bypass <= 1'b1;
-          state  <= WAKE;
+          bypass_hold <= 1'b1;
+          state       <= AWAKE;
         end
       endcase
     end

@@ -3,18 +3,19 @@
 
 // the controller and the loop sequencer as one d_cosim instance, since ngspice runs one Icarus image at a time
 module loop_cosim (
-  input  [24:0] in_bus,
-  output [28:0] out_bus
+  input  [25:0] in_bus,
+  output [29:0] out_bus
 );
 
-  wire        clk = in_bus[24];
+  wire        clk = in_bus[25];
+  wire        pattern = in_bus[24];
   wire [7:0]  fail = in_bus[23:16];
   wire [15:0] dout = in_bus[15:0];
 
   wire        rst_n, sleep, settled, floor_flag, ceiling_flag, canary_write, bypass;
   wire [4:0]  code, start_code;
   wire [2:0]  threshold;
-  wire        strobe, read_mode, window, done;
+  wire        strobe, read_mode, window, reading, done;
   wire        data_even, data_odd;
   wire [15:0] wordline;
 
@@ -24,14 +25,14 @@ module loop_cosim (
   );
 
   loop_sequencer sequencer (
-    .settled, .floor_flag, .ceiling_flag, .code, .fail, .dout,
-    .rst_n, .sleep, .strobe, .read_mode, .window, .done,
+    .pattern, .settled, .floor_flag, .ceiling_flag, .bypass, .code, .fail, .dout,
+    .rst_n, .sleep, .strobe, .read_mode, .window, .reading, .done,
     .data_even, .data_odd, .wordline, .threshold, .start_code
   );
 
   // ngspice 45 stalls or drops d_cosim outputs wider than 32 bits, so the columns take their
   // data from two lines, even and odd, which is all that a checkerboard needs
-  assign out_bus = {code, bypass, canary_write, strobe, read_mode, window, done,
+  assign out_bus = {code, bypass, canary_write, strobe, read_mode, window, reading, done,
                     data_odd, data_even, wordline};
 
 endmodule

@@ -1,11 +1,13 @@
 // times in microseconds, the image's tick
 `timescale 1us/1us
 
-// loop testbench sequencer: writes, sleep, hold, wake and reads
+// loop testbench sequencer: write, sleep, hold, wake and read one pattern
 module loop_sequencer (
+  input             pattern,
   input             settled,
   input             floor_flag,
   input             ceiling_flag,
+  input             bypass,
   input      [4:0]  code,
   input      [7:0]  fail,
   input      [15:0] dout,
@@ -14,6 +16,7 @@ module loop_sequencer (
   output reg        strobe = 1'b0,
   output reg        read_mode = 1'b0,
   output reg        window = 1'b0,
+  output reg        reading = 1'b0,
   output reg        done = 1'b0,
   output reg        data_even = 1'b0,
   output reg        data_odd = 1'b0,
@@ -23,9 +26,9 @@ module loop_sequencer (
 );
 
   localparam real CYCLE = 30.517578;
-  localparam int START_CODE = 21;
+  localparam int START_CODE = 0;
   localparam int THRESHOLD = 4;
-  localparam int SETTLE_CYCLES = 120;
+  localparam int SEARCH_CYCLES = 90;
 
   assign threshold = THRESHOLD;
   assign start_code = START_CODE;
@@ -36,7 +39,7 @@ module loop_sequencer (
   // failure group, as the controller watches it
   wire group_fail = |(fail & ((16'h0002 << THRESHOLD) - 1));
 
-  // codes at which the group was seen failing during the current search
+  // codes at which the group was seen failing during the search
   reg [31:0] failed_at = 0;
   reg        searching = 1'b0;
   always @(group_fail or code)
@@ -48,20 +51,17 @@ module loop_sequencer (
   always @(group_fail or code)
     if (holding && (group_fail !== 1'b0 || code !== parked)) hold_disturbed = 1'b1;
 
-  function automatic bit pattern_bit(int pattern, int row, int column);
-    return bit'((row + column + pattern) % 2);
+  function automatic bit pattern_bit(bit inverse, int row, int column);
+    return bit'((row + column) % 2) ^ inverse;
   endfunction
 
-  // The image moves in ticks of 1 us, too coarse for a write or a read, so each access is one strobe
-  // and the deck's XSPICE gates time it in nanoseconds: precharge off for 80 ns, and either write_enable
-  // and a 50 ns wordline on the selected rows, or a 20 ns wordline on the selected row with sense_enable
-  // from 17 ns until the strobe falls. Bitlines are never left floating for a whole tick.
-
-  // rows of one parity hold the same data in a checkerboard, so they are written together
-  task automatic write_rows(int pattern, int parity);
+  // Each access is one strobe, and the deck's XSPICE gates give it its edges in nanoseconds,
+  // since the image moves in 1 us ticks. Rows of one parity hold the same data in a
+  // checkerboard, so they are written together.
+  task automatic write_rows(bit inverse, int parity);
     read_mode = 1'b0;
-    data_even = pattern_bit(pattern, parity, 0);
-    data_odd = pattern_bit(pattern, parity, 1);
+    data_even = pattern_bit(inverse, parity, 0);
+    data_odd = pattern_bit(inverse, parity, 1);
     wordline = parity ? 16'haaaa : 16'h5555;
     #1 strobe = 1'b1;
     #1 strobe = 1'b0;
@@ -69,30 +69,32 @@ module loop_sequencer (
     #1;
   endtask
 
-  // a bit that is not read as a clean level counts as an error; the latched sense outputs are
-  // checked a tick after the strobe, since the image sees its own outputs and the deck's answer late
-  task automatic read_row(int pattern, int row);
+  // The sense latch holds its answer until the next access. The image receives a change of
+  // its inputs up to a tick after the deck makes it, so dout is taken two ticks after the
+  // strobe rises, when the latched answer has been in for at least a whole tick. A bit that
+  // is not a clean level counts as an error.
+  task automatic read_row(bit inverse, int row);
     read_mode = 1'b1;
     wordline[row] = 1'b1;
     #1 strobe = 1'b1;
-    #1;
+    #2;
     for (int column = 0; column < 16; column++)
-      if (dout[column] !== pattern_bit(pattern, row, column)) errors++;
+      if (dout[column] !== pattern_bit(inverse, row, column)) errors++;
     strobe = 1'b0;
     wordline[row] = 1'b0;
     #1;
   endtask
 
-  task automatic run_pattern(int pattern);
+  task automatic run_pattern(bit inverse);
     bit good;
-    for (int parity = 0; parity < 2; parity++) write_rows(pattern, parity);
+    for (int parity = 0; parity < 2; parity++) write_rows(inverse, parity);
 
     failed_at = 0;
     searching = 1'b1;
     #1 sleep = 1'b1;
     fork : wait_settled
       @(posedge settled) disable wait_settled;
-      #(SETTLE_CYCLES * CYCLE) disable wait_settled;
+      #(SEARCH_CYCLES * CYCLE) disable wait_settled;
     join
     searching = 1'b0;
     parked = code;
@@ -101,34 +103,37 @@ module loop_sequencer (
     good = settled === 1'b1 && floor_flag === 1'b0 && ceiling_flag === 1'b0
            && parked > 0 && failed_at[parked - 1] === 1'b1;
     $display("search %0d: settled %b floor %b ceiling %b code %0d failed below %b",
-             pattern, settled, floor_flag, ceiling_flag, parked,
+             inverse, settled, floor_flag, ceiling_flag, parked,
              parked > 0 ? failed_at[parked - 1] : 1'b0);
 
-    // hold at the parked code, one cycle to settle and one measured; sleep moves
-    // a quarter cycle away from the clock edges, because the controller takes it unsynchronised
-    hold_disturbed = 1'b0;
-    #(1.25 * CYCLE) holding = 1'b1;
-    window = 1'b1;
+    // hold of one whole cycle at the parked code, measured; a failure already standing
+    // when the hold starts counts as well as one that moves during it
+    hold_disturbed = group_fail !== 1'b0;
+    holding = 1'b1;
+    #(CYCLE / 4) window = 1'b1;
     #(CYCLE) window = 1'b0;
     holding = 1'b0;
     good = good && !hold_disturbed;
     $display("settled = %0d", good);
     $display("code = %0d", parked);
 
+    // wake, and read once the bypass has held the rail at vdd for a few microseconds
     sleep = 1'b0;
-    #(2 * CYCLE);
-    for (int row = 0; row < 16; row++) read_row(pattern, row);
+    reading = 1'b1;
+    wait (bypass === 1'b1);
+    #5;
+    for (int row = 0; row < 16; row++) read_row(inverse, row);
     read_mode = 1'b0;
-    $display("read %0d: %0d errors so far", pattern, errors);
+    $display("errors = %0d", errors);
   endtask
 
+  // the bypass brings the rail from its operating point to vdd before the first write, and
+  // a pattern input that is not a clean level leaves the run without figures
   initial begin
-    // reset release, then the rail at vdd through the bypass before the first write
     #(CYCLE / 4) rst_n = 1'b1;
-    #(4 * CYCLE);
-    run_pattern(0);
-    run_pattern(1);
-    $display("errors = %0d", errors);
+    #(CYCLE);
+    if (pattern === 1'b0 || pattern === 1'b1) run_pattern(pattern);
+    else $display("loop sequencer: pattern input is %b, no pattern run", pattern);
     #1 done = 1'b1;
   end
 

@@ -73,13 +73,13 @@ meas tran rail_end find v(rail) at=2.78m
 let ok = abs(code_end - 12) lt 0.1 & abs(code_low - 11) lt 0.1 & settled_end gt 0.9
 let ok = ok & bypass_end lt 0.9 & floor_end lt 0.9 & ceiling_end lt 0.9
 
-* code every third cycle, starting 6.5 cycles after sleep rises
+* code once a cycle, starting 3.5 cycles after sleep rises
 linearize v(code_value)
 let period = 30.517578u
 set walk = ""
 let sample = 0
-while sample lt 26
-  let index = floor((150u + (6.5 + 3 * sample) * period) / 0.5u)
+while sample lt 48
+  let index = floor((150u + (3.5 + sample) * period) / 0.5u)
   let code_at = floor(v(code_value)[index] + 0.5)
   set walk = "$walk $&code_at"
   let sample = sample + 1

@@ -75,8 +75,8 @@ At tt the eight canary sets fail at 525, 555, 590, 625, 665, 705, 745 and 785 mV
 | Command | What it does |
 |---|---|
 | `make` | builds the controller and the loop sequencer for ngspice's `d_cosim`, the controller test, the retention model and its tests |
-| `make loop` | runs the whole loop at the typical corner and prints its figures |
-| `make check` | runs the project's tests and then `signoff run signoff/rudlow.toml`, whole; this is what CI runs (`.ci/run`) |
+| `make loop` | runs the whole loop at the typical corner, both patterns, and prints its figures |
+| `make check` | runs the project's tests and then `signoff run`, whole, on each configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 
 The project needs `signoff`, the sign-off command installed on the development machines,
 with ngspice 45, Icarus Verilog 13, Yosys and the SKY130 kit under `$PDK_ROOT`. Only a run
@@ -92,6 +92,6 @@ failed is on the list of open items in `signoff/pending`, which CI prints.
 | `rtl/` | the search controller and its `d_cosim` wrapper |
 | `tb/` | the controller test and the loop sequencer |
 | `model/` | hold SNM statistics and the 32 kb retention tail |
-| `signoff/` | the signoff configuration, the copy of the locked limits, and the open items |
+| `signoff/` | the signoff configurations (`rudlow.toml` for the whole IP, `rudlow_canary_core.toml` for the drawn core), the copies of the locked limits, and the open items |
 | `tests/` | measurement and controller tests, with their inputs in `tests/cases/` |
 | `doc/` | design review and design failures |
