@@ -81,7 +81,7 @@ vpattern pattern_level 0 {pattern*vdd}
 ain [clock pattern_level fail7 fail6 fail5 fail4 fail3 fail2 fail1 fail0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0]
 + [clock_d pattern_d fail_d7 fail_d6 fail_d5 fail_d4 fail_d3 fail_d2 fail_d1 fail_d0 dout_d15 dout_d14 dout_d13 dout_d12 dout_d11 dout_d10 dout_d9 dout_d8 dout_d7 dout_d6 dout_d5 dout_d4 dout_d3 dout_d2 dout_d1 dout_d0] to_logic
 alogic [clock_d pattern_d fail_d7 fail_d6 fail_d5 fail_d4 fail_d3 fail_d2 fail_d1 fail_d0 dout_d15 dout_d14 dout_d13 dout_d12 dout_d11 dout_d10 dout_d9 dout_d8 dout_d7 dout_d6 dout_d5 dout_d4 dout_d3 dout_d2 dout_d1 dout_d0]
-+ [code_d4 code_d3 code_d2 code_d1 code_d0 bypass_d write_d strobe_d read_mode_d window_d reading_d done_d
++ [code_d4 code_d3 code_d2 code_d1 code_d0 bypass_d write_d strobe_d read_mode_d window_d done_d
 + data_odd_d data_even_d wl_d15 wl_d14 wl_d13 wl_d12 wl_d11 wl_d10 wl_d9 wl_d8 wl_d7 wl_d6 wl_d5 wl_d4 wl_d3 wl_d2 wl_d1 wl_d0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tb/loop_cosim.vvp"]
 
@@ -137,9 +137,9 @@ asense read_mode_d strobe_20 NULL access_start sense_enable_d sense_enable_n_d s
 .model gate_and d_and(rise_delay=1p fall_delay=1p)
 .model gate_or d_or(rise_delay=1p fall_delay=1p)
 
-aout [code_d4 code_d3 code_d2 code_d1 code_d0 bypass_d write_d precharge_d write_enable_d sense_enable_d window_d reading_d done_d
+aout [code_d4 code_d3 code_d2 code_d1 code_d0 bypass_d write_d precharge_d write_enable_d sense_enable_d window_d done_d
 + data_odd_d data_even_d wl_g15 wl_g14 wl_g13 wl_g12 wl_g11 wl_g10 wl_g9 wl_g8 wl_g7 wl_g6 wl_g5 wl_g4 wl_g3 wl_g2 wl_g1 wl_g0]
-+ [code_drive4 code_drive3 code_drive2 code_drive1 code_drive0 bypass_drive write_drive precharge_drive write_enable_drive sense_enable_drive window reading done
++ [code_drive4 code_drive3 code_drive2 code_drive1 code_drive0 bypass_drive write_drive precharge_drive write_enable_drive sense_enable_drive window done
 + data_odd_drive data_even_drive wl_drive15 wl_drive14 wl_drive13 wl_drive12 wl_drive11 wl_drive10 wl_drive9 wl_drive8 wl_drive7 wl_drive6 wl_drive5 wl_drive4 wl_drive3 wl_drive2 wl_drive1 wl_drive0] to_analog
 
 * controller outputs into the IP
@@ -156,7 +156,6 @@ rprecharge precharge_drive precharge_n 1k
 rwrite_enable write_enable_drive write_enable 1k
 rsense_enable sense_enable_drive sense_enable 1k
 rwindow window 0 1meg
-rreading reading 0 1meg
 rdone done 0 1meg
 rdata_even data_even_drive data_even 1k
 rdata_odd data_odd_drive data_odd 1k
@@ -182,24 +181,11 @@ rwl15 wl_drive15 wl_in15 1k
 
 .control
 set num_threads=1
-
-* Storage nodes at a low rail carry picoamperes, and with the truncation tolerance that
-* XSPICE gives back (xtrtol 7) one long step landed idle array cells and canaries in their
-* other state during the search. The reads are at vdd and cost most of their points on
-* their edges, so they alone run with it. The stops come before the saves because they
-* share one numbering, and the first stop is deleted by its number.
-stop when v(reading) > 0.9
+save v(vrail) v(window) v(done) v(precharge_n) i(vdd) i(vref) i(varray)
 stop when v(done) > 0.9
-save v(vrail) v(window) v(reading) v(done) v(precharge_n) i(vdd) i(vref) i(varray)
 
 * steps of at most 1 us, the Icarus image's tick, so that a rejected step never takes d_cosim's time back
 tran 0.1u 7m 0 1u
-let last = length(time) - 1
-if v(reading)[last] > 0.9 and v(done)[last] < 0.9
-  delete 1
-  set xtrtol=7
-  resume
-end
 rusage all
 
 meas tran write_rail find v(vrail) when v(precharge_n)=0.9 rise=1

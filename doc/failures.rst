@@ -84,13 +84,14 @@ accepted points fell from 3714 with ``trtol`` at 1 to 1916 with it given back at
 (``set xtrtol=7``), and to 1869 with the shared edges, about 215 a read. A whole pattern at
 ``trtol`` 1 still took 17,385 points and 31 CPU-minutes, 45% of them in the reads.
 
-A looser truncation tolerance cannot be kept through the search, where the rail sits near
-0.7 V and the storage nodes carry picoamperes. In scratch runs of a whole pattern at tt with
-``xtrtol`` 7 every array cell changed state in one 15 ns step in mid-search, at a 0.70 V
-rail, so all 256 bits read back wrong. With ``xtrtol`` 3 half the array flipped, and
-trapezoidal integration parked at code 23, where the group had failed at 0.74 V. The loop deck therefore keeps
-``trtol`` at 1 until the wake and gives it back (7) only for the reads at vdd, by stopping
-the transient when the sequencer's ``reading`` output rises.
+A looser truncation tolerance is not safe in this deck. In scratch runs of a whole pattern
+at tt with ``xtrtol`` 7 every array cell changed state in one 15 ns step in mid-search, at a
+0.70 V rail, so all 256 bits read back wrong. With ``xtrtol`` 3 half the array flipped, and
+trapezoidal integration parked at code 23, where the group had failed at 0.74 V. With
+``trtol`` 1 in the search and 7 in the reads alone, the reads at vdd flipped 72 to 104 cells
+at sf_hot, ff_hot and fs_hot, where the first cut's settings had read every bit right. The
+deck therefore keeps ``trtol`` at 1, and a run costs 25 to 31 CPU-minutes, over its budget
+(see the open items).
 
 Read errors that the array did not make
 ---------------------------------------

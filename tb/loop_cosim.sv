@@ -4,7 +4,7 @@
 // the controller and the loop sequencer as one d_cosim instance, since ngspice runs one Icarus image at a time
 module loop_cosim (
   input  [25:0] in_bus,
-  output [29:0] out_bus
+  output [28:0] out_bus
 );
 
   wire        clk = in_bus[25];
@@ -15,7 +15,7 @@ module loop_cosim (
   wire        rst_n, sleep, settled, floor_flag, ceiling_flag, canary_write, bypass;
   wire [4:0]  code, start_code;
   wire [2:0]  threshold;
-  wire        strobe, read_mode, window, reading, done;
+  wire        strobe, read_mode, window, done;
   wire        data_even, data_odd;
   wire [15:0] wordline;
 
@@ -26,13 +26,13 @@ module loop_cosim (
 
   loop_sequencer sequencer (
     .pattern, .settled, .floor_flag, .ceiling_flag, .bypass, .code, .fail, .dout,
-    .rst_n, .sleep, .strobe, .read_mode, .window, .reading, .done,
+    .rst_n, .sleep, .strobe, .read_mode, .window, .done,
     .data_even, .data_odd, .wordline, .threshold, .start_code
   );
 
   // ngspice 45 stalls or drops d_cosim outputs wider than 32 bits, so the columns take their
   // data from two lines, even and odd, which is all that a checkerboard needs
-  assign out_bus = {code, bypass, canary_write, strobe, read_mode, window, reading, done,
+  assign out_bus = {code, bypass, canary_write, strobe, read_mode, window, done,
                     data_odd, data_even, wordline};
 
 endmodule

@@ -16,7 +16,6 @@ module loop_sequencer (
   output reg        strobe = 1'b0,
   output reg        read_mode = 1'b0,
   output reg        window = 1'b0,
-  output reg        reading = 1'b0,
   output reg        done = 1'b0,
   output reg        data_even = 1'b0,
   output reg        data_odd = 1'b0,
@@ -119,7 +118,6 @@ module loop_sequencer (
 
     // wake, and read once the bypass has held the rail at vdd for a few microseconds
     sleep = 1'b0;
-    reading = 1'b1;
     wait (bypass === 1'b1);
     #5;
     for (int row = 0; row < 16; row++) read_row(inverse, row);

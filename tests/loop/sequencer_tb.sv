@@ -11,14 +11,14 @@ module sequencer_tb;
   reg  [4:0]  code = 5'd31;
   reg  [7:0]  fail = 8'h00;
   reg  [15:0] dout;
-  wire        rst_n, sleep, strobe, read_mode, window, reading, done, data_even, data_odd;
+  wire        rst_n, sleep, strobe, read_mode, window, done, data_even, data_odd;
   wire [15:0] wordline;
   wire [2:0]  threshold;
   wire [4:0]  start_code;
 
   loop_sequencer sequencer (
     .pattern, .settled, .floor_flag, .ceiling_flag, .bypass, .code, .fail, .dout,
-    .rst_n, .sleep, .strobe, .read_mode, .window, .reading, .done,
+    .rst_n, .sleep, .strobe, .read_mode, .window, .done,
     .data_even, .data_odd, .wordline, .threshold, .start_code
   );
 
