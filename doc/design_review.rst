@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before any circuit existed, by reading the specification and
 the plan and working failing cases by hand. Findings R1 to R12 come from the first round
 and were folded into the plan. Findings S1 to S4 come from a second round and were taken
-into this first transistor cut. Status gives what was run at this point. Figures are from
-schematic simulation.
+into the first transistor cut. N1 to N5 come from a review of that cut's changes, V1 to V10
+from a review of the first whole loop, and W1 to W5 from a review of the plan changed after
+it. Status gives what was run at this point. Figures are from schematic simulation.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +189,8 @@ simulation. The controller's findings are closed in the RTL and its test. The re
      - The paced descent adds about 1.2 ms over two patterns, so the loop run exceeds its
        20 CPU-minute budget.
      - Measure it; if over, let ``start_code`` bound a watched fast walk.
-     - CPU time of the loop run in the closing note. Open: the first search alone takes
-       40 to 50 minutes a run, and the stretch after the first wake over 20 more.
+     - CPU time of the loop run in the closing note. The lookout walk is built; the loop is
+       still over its budget (see V1).
 
 Review of the first whole loop
 ------------------------------
@@ -215,7 +216,9 @@ plan now carries each fix.
        pattern a run; the operating point given the array's state; truncation loosened
        for the reads alone; bench limit of 30 minutes.
      - Each loop run prints ngspice's time points, iterations and CPU time (``rusage``).
-       LOOP_CPU_STATUS
+       In the CI run of this version with eight runs at once a run took 1428 to 2546 CPU-seconds
+       (24 to 42 minutes) against the 20-minute budget, and two mismatch runs did not end in
+       45 minutes. Open (``signoff/pending``).
    * - V2
      - blocking
      - The canaries do not track the tail: set 4 fails at 595 to 730 mV while the 32 kb
@@ -241,7 +244,8 @@ plan now carries each fix.
      - serious
      - Eight simulations at once filled the 24 GB machine and a butterfly run was killed.
      - 2.5 GB a run at most, saved nodes cut to what the figures need.
-     - LOOP_MEMORY_STATUS
+     - Every loop run of the CI run of this version peaked at 2.37 GB (ngspice's own
+       figure), within 2.5 GB; the margin runs were not measured.
    * - V6
      - serious
      - The loop deck's operating point failed and left every array cell metastable, so the
@@ -249,7 +253,9 @@ plan now carries each fix.
      - The operating point holds every array cell in the opposite of its written state
        (``.ic``, generated with the array), and the first write waits one cycle after
        reset.
-     - The loop prints ``write_rail_mv``, the rail at the first write. WRITE_RAIL_STATUS
+     - The loop prints ``write_rail_mv``, the rail at the first write. In the CI run of this version every pattern was written within 18 mV of vdd: 1799.4 mV at
+       tt, 1619.3 and 1619.5 at the 1.62 V corners, 1962.9 and 1969.6 at the 1.98 V corners.
+       Closed.
    * - V7
      - minor
      - ``make check`` ran signoff on one configuration only.
@@ -272,7 +278,8 @@ plan now carries each fix.
      - ``dout`` is taken two ticks after the strobe, and the sense latch holds its answer
        until the next access.
      - A scratch run that expects a wrong bit in one column of the first row counted
-       exactly one error, with every other bit of four rows read right. READ_STATUS
+       exactly one error, with every other bit of four rows read right. In the CI run of this version eight of the ten nominal runs read 0 errors; the two
+       that did not are listed under ``retention`` in ``signoff/pending``.
 
 Review of the changed plan
 --------------------------

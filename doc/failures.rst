@@ -93,6 +93,23 @@ at sf_hot, ff_hot and fs_hot, where the first cut's settings had read every bit 
 deck therefore keeps ``trtol`` at 1, and a run costs 25 to 31 CPU-minutes, over its budget
 (see the open items).
 
+Every cell flips at code 20 in the checkerboard run at tt
+--------------------------------------------------------
+
+Not fixed. In the checkerboard run at tt, with ``trtol`` at 1, every array cell changed
+state in one 121 ns time step at 754 us, after five steps of 1 us at code 20 with the rail
+at 0.703 V. Canary sets 0 to 2, which fail near 0.53 to 0.59 V, flipped in the same step.
+Nothing had moved before it: code, ``canary_write`` and every detector output were steady.
+The search then parked at code 21 and every bit read back wrong. The inverse pattern at tt
+held every bit, and so did both patterns at ss_cold, ff_hot and sf_hot and the inverse at
+fs_hot. A scratch run of the same deck with another power-up (the
+array at its metastable point, writes 24 us earlier) passed code 20 without a flip and
+parked at 19. This is the numerical jump of the entries below, now at ``trtol`` 1: a
+storage node holds under a femtocoulomb, and after long steps the truncation check does not
+reject a short step in which Newton's method has landed every cell in its other state.
+Shorter steps at a low rail, or a charge check on the storage nodes themselves, are the next
+things to try.
+
 Read errors that the array did not make
 ---------------------------------------
 

@@ -31,44 +31,51 @@ device hold the rail on a MIM decoupler. The IP runs from 1.8 V (1.62 to 1.98 V,
 
 ## Results
 
-All figures are from schematic simulation (no block is drawn yet). No whole `signoff run` of
-this version has ended: its loop bench runs past its limit (see below), so the table gives
-the runs that did end, each named, and the status that `signoff/pending` holds. Every binding
-row of the specification is listed.
+All figures are from schematic simulation (no block is drawn yet), from the `.ci/run` on a
+clean clone of the commit "Loop deck at trtol 1 throughout with a 45-minute bench limit"
+(its `spec/table.md`, and the run logs for the figures that the table does not hold). That
+run ended in `SIGNOFF FAIL` for `signoff/rudlow.toml` only because of one stale open item
+(`tracking_mv`, now removed); every failing row was on the open list. The loop bench's limit
+has since been raised from 45 to 60 minutes and nothing else that runs has changed.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Whole loop settles one step above the threshold set, typical (`function_typical`) | settled = 1 | first pattern settled 1 at code 19; no run has reached the second pattern | open |
-| Same, every corner (`function`) | settled = 1 | first pattern settled 1 at tt, ff_hot (code 19), sf_hot (15) and fs_hot (22); 0 at ss_cold (code 18), where the hold saw the group or the code move | open |
-| Checkerboard and inverse held 20 us, read at 1.8 V (`retention`) | 0 errors | no run of this version has reached its reads | open |
-| Retention with mismatch, two samples at tt (`retention_mismatch`) | 0 errors | as above | open |
-| Settled rail above the 32 kb tail (`margin`) | at least 30 mV | 286 and 319 mV at tt, 318 and 352 at ss_cold, 384 and 487 at sf_hot; no tail found at fs_hot, where the hold SNM puts it above 0.50 V | open |
-| Regulator phase margin, 0 and 70 C (`stability`) | at least 45 deg | 66.3 deg worst (tt, 0 C), earlier run | not run on this version |
-| Self-biased references after a 10 us ramp (`startup`) | at most 20 us | 0.23 us worst (ss_cold), earlier run | not run on this version |
-| Detector resolves a canary at the 0.30 V code, ss_cold (`detector`) | at most 10 us | 9.33 us, earlier run | not run on this version |
-| Standby current, tt (`standby_current`) | at most 6 uA | measured in the loop's hold window, which no run of this version has reached as a whole | open |
+| Whole loop settles one step above the threshold set, typical (`function_typical`) | settled = 1 | 1 in both patterns | met |
+| Same, every corner (`function`) | settled = 1 | 1 in all ten runs | met |
+| Checkerboard and inverse held 20 us, read at 1.8 V (`retention`) | 0 errors | 0 in eight runs; 256 at tt and 24 at fs_hot in the checkerboard | open |
+| Retention with mismatch, two samples at tt (`retention_mismatch`) | 0 errors | 0 in the two runs that ended; two stopped at 45 minutes | open |
+| Settled rail above the 32 kb tail (`margin`) | at least 30 mV | 264 to 384 mV at four corners; no tail found at fs_hot | open |
+| Regulator phase margin, 0 and 70 C (`stability`) | at least 45 deg | 66.3 deg worst (tt, 0 C) | met |
+| Self-biased references after a 10 us ramp (`startup`) | at most 20 us | 0.23 us worst (ss_cold) | met |
+| Detector resolves a canary at the 0.30 V code, ss_cold (`detector`) | at most 10 us | 9.33 us | met |
+| Standby current, tt (`standby_current`) | at most 6 uA | 3.09 and 3.00 uA | met |
 | Model and transistors on the same code (`model_agreement`) | 0 | no model yet | open |
 | Logic bench, reset test, OpenROAD flow | 0 / 0 / 0, slack at least 0 | not built yet | open |
-| Canary linearity (`linearity`, stretch) | at most 10 mV | 9.3 mV at ss_cold, 13.8 at tt, 20 to 29 at the hot corners, earlier run | unmet |
+| Detector on the drawn core (`rudlow_canary_core`) | at most 10 us | 9.33 us on the schematic core; not drawn yet | open |
+| Settled rail at tt, highest settled rail (stretch) | at most 920 mV | 680 to 720 mV at tt, 736 mV highest (fs_hot) | met |
+| Canary linearity (`linearity`, stretch) | at most 10 mV | 9.3 mV at ss_cold, 13.8 at tt, 20 to 29 at the hot corners | unmet |
 
-Runs behind these figures: the loop's first patterns come from the loop runs of the `.ci/run`
-started on a clean clone of the commit "Loop and margin benches free of d_cosim time reversal",
-stopped after 60 minutes, and from a `signoff sim` run of the loop with microsecond access
-phases (ss_cold's settled 0 in both). The margin figures at tt and ss_cold come from the margin runs
-of that `.ci/run` that ended (100-cycle settle), at sf_hot from `signoff sim ... margin
---corner sf_hot` on this version (75-cycle settle), and at fs_hot from the same command on the
-version before the 1 us tick, whose butterfly deck is the same. The "earlier run" figures come from the `.ci/run` of the
-commit "Commit the butterfly test inputs", whose stability, startup and detector decks are
-unchanged here; the canary sweep deck has changed since, and has not been run whole again.
+The loop at each corner, one run per pattern (checkerboard / inverse):
 
-The loop bench is over its budget: the first pattern's search ends after 40 to 50 minutes,
-and the stretch after the first wake has taken over 20 minutes without ending, against a
-budget of 20 CPU-minutes a run. Scratch runs place the time in the 16 reads after the wake;
-their cause is not yet found (`doc/failures.rst`).
+| Corner | Code | Rail (mV) | Read errors | Standby current (uA) | CPU time (s) |
+|---|---|---|---|---|---|
+| tt | 21 / 19 | 720.1 / 680.2 | 256 / 0 | 3.09 / 3.00 | 2131 / 2330 |
+| ss_cold | 19 / 19 | 666.5 | 0 / 0 | 2.50 | 2347 / 2353 |
+| ff_hot | 19 / 19 | 691.4 | 0 / 0 | 7.45 | 1941 / 1937 |
+| sf_hot | 15 / 15 | 600.4 | 0 / 0 | 2.74 | 2053 / 2103 |
+| fs_hot | 22 / 22 | 736.1 | 24 / 0 | 10.47 | 1448 / 1428 |
 
-At tt the eight canary sets fail at 525, 555, 590, 625, 665, 705, 745 and 785 mV of rail
-(`signoff sim` runs of `canary_sweep`), and the default set 4 parks the rail at code 19. The
-32 kb tail from the margin bench's 500-cell hold SNM Monte Carlo is 384 to 390 mV at tt.
+The tt checkerboard parked at code 21 because every array cell and three canary sets flipped
+in one time step at code 20, a numerical jump rather than a circuit failure (design failures,
+"Every cell flips at code 20 in the checkerboard run at tt"); the inverse parked at 19. The
+fs_hot errors are not yet explained. A loop run takes 24 to 42 CPU-minutes with eight runs at
+once, against a budget of 20, and the whole CI run took 85 minutes against 45.
+
+The margin bench (two mismatch samples a corner) gives the 32 kb tail at 384 and 390 mV at tt,
+340 and 343 at ss_cold, 437 and 445 at ff_hot and 243 and 245 at sf_hot, with the settled rail
+264 to 384 mV above it. The canaries do not yet track the tail, which is the next work. At tt
+the eight canary sets fail at 525, 555, 590, 625, 665, 705, 745 and 785 mV of rail, and at
+fs_hot at 670 to 850 mV (`canary_sweep` in the same run).
 
 ## Use
 
