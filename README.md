@@ -32,7 +32,7 @@ device hold the rail on a MIM decoupler. The IP runs from 1.8 V (1.62 to 1.98 V,
 ## Results
 
 All figures are from schematic simulation (no block is drawn yet), from the `.ci/run` on a
-clean clone of the commit "Loop deck at trtol 1 throughout with a 45-minute bench limit"
+clean clone of commit b6f40ae ("Loop deck at trtol 1 throughout with a 45-minute bench limit ...")
 (its `spec/table.md`, and the run logs for the figures that the table does not hold). That
 run ended in `SIGNOFF FAIL` for `signoff/rudlow.toml` only because of one stale open item
 (`tracking_mv`, now removed); every failing row was on the open list. The loop bench's limit
