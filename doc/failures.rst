@@ -110,6 +110,18 @@ reject a short step in which Newton's method has landed every cell in its other 
 Shorter steps at a low rail, or a charge check on the storage nodes themselves, are the next
 things to try.
 
+Cells left unwritten at fs_hot
+------------------------------
+
+Not fixed. The fs_hot checkerboard run read 24 errors. A scratch run of the same deck with
+every storage node saved shows that the cells were never written: the second write (the odd
+rows) left the cells of columns 1, 9 and 15 in their power-up state, 24 cells, and they held
+it through the search, the hold and the reads. The write pulled the rail from 1.96 V to
+1.65 V through the bypass, and at the slow-n, fast-p skew the 0.42 um pass gate against the
+0.42 um pull-up has the least write margin. The inverse pattern wrote every cell. A stronger
+write (a wider write driver or a longer wordline pulse in the test column) or a bitcell with
+more write margin is the fix to try.
+
 Read errors that the array did not make
 ---------------------------------------
 

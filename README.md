@@ -68,7 +68,8 @@ The loop at each corner, one run per pattern (checkerboard / inverse):
 The tt checkerboard parked at code 21 because every array cell and three canary sets flipped
 in one time step at code 20, a numerical jump rather than a circuit failure (design failures,
 "Every cell flips at code 20 in the checkerboard run at tt"); the inverse parked at 19. The
-fs_hot errors are not yet explained. A loop run takes 24 to 42 CPU-minutes with eight runs at
+fs_hot errors are 24 cells that the checkerboard's second write left unwritten, at the skew
+with the least write margin (design failures, "Cells left unwritten at fs_hot"). A loop run takes 24 to 42 CPU-minutes with eight runs at
 once, against a budget of 20, and the whole CI run took 85 minutes against 45.
 
 The margin bench (two mismatch samples a corner) gives the 32 kb tail at 384 and 390 mV at tt,
