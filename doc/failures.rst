@@ -106,9 +106,11 @@ fs_hot. A scratch run of the same deck with another power-up (the
 array at its metastable point, writes 24 us earlier) passed code 20 without a flip and
 parked at 19. This is the numerical jump of the entries below, now at ``trtol`` 1: a
 storage node holds under a femtocoulomb, and after long steps the truncation check does not
-reject a short step in which Newton's method has landed every cell in its other state.
-Shorter steps at a low rail, or a charge check on the storage nodes themselves, are the next
-things to try.
+reject a short step in which Newton's method has landed every cell in its other state. A
+scratch run of the same checkerboard deck with the step limited to 0.5 us instead of 1 us
+passed code 20 without a flip, parked at 19 and read every bit right, with 16% more time
+points (18,837 against 16,223). One run does not show that the shorter limit removes the jump,
+so the deck keeps 1 us for now.
 
 Cells left unwritten at fs_hot
 ------------------------------
