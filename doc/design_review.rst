@@ -216,7 +216,7 @@ plan now carries each fix.
        pattern a run; the operating point given the array's state; truncation loosened
        for the reads alone; bench limit of 30 minutes.
      - Each loop run prints ngspice's time points, iterations and CPU time (``rusage``).
-       In the CI run of this version with eight runs at once a run took 1428 to 2546 CPU-seconds
+       In the CI run of commit b6f40ae with eight runs at once a run took 1428 to 2546 CPU-seconds
        (24 to 42 minutes) against the 20-minute budget, and two mismatch runs did not end in
        45 minutes. Open (``signoff/pending``).
    * - V2
@@ -244,7 +244,7 @@ plan now carries each fix.
      - serious
      - Eight simulations at once filled the 24 GB machine and a butterfly run was killed.
      - 2.5 GB a run at most, saved nodes cut to what the figures need.
-     - Every loop run of the CI run of this version peaked at 2.37 GB (ngspice's own
+     - Every loop run of the CI run of commit b6f40ae peaked at 2.37 GB (ngspice's own
        figure), within 2.5 GB; the margin runs were not measured.
    * - V6
      - serious
@@ -253,7 +253,7 @@ plan now carries each fix.
      - The operating point holds every array cell in the opposite of its written state
        (``.ic``, generated with the array), and the first write waits one cycle after
        reset.
-     - The loop prints ``write_rail_mv``, the rail at the first write. In the CI run of this version every pattern was written within 18 mV of vdd: 1799.4 mV at
+     - The loop prints ``write_rail_mv``, the rail at the first write. In the CI run of commit b6f40ae every pattern was written within 18 mV of vdd: 1799.4 mV at
        tt, 1619.3 and 1619.5 at the 1.62 V corners, 1962.9 and 1969.6 at the 1.98 V corners.
        Closed.
    * - V7
@@ -278,7 +278,7 @@ plan now carries each fix.
      - ``dout`` is taken two ticks after the strobe, and the sense latch holds its answer
        until the next access.
      - A scratch run that expects a wrong bit in one column of the first row counted
-       exactly one error, with every other bit of four rows read right. In the CI run of this version eight of the ten nominal runs read 0 errors; the two
+       exactly one error, with every other bit of four rows read right. In the CI run of commit b6f40ae eight of the ten nominal runs read 0 errors; the two
        that did not are listed under ``retention`` in ``signoff/pending``.
 
 Review of the changed plan
