@@ -9,15 +9,18 @@
 
 .param vdd=1.8 vref=1.2 pattern=0
 
-* a storage node holds under a femtocoulomb, so the default charge tolerance let one long
-* step carry every idle cell of the array into its other state; chgtol keeps such steps out
-.options klu chgtol=1e-17
+* a storage node holds about a femtocoulomb, so the default charge tolerance let one long
+* step carry every idle cell of the array into its other state; chgtol at that charge keeps
+* such steps out, and a tighter one only shortens the steps on every access edge
+.options klu chgtol=1e-15
 .param cycle=30.517578u
 
-* supplies and reference
-vdd vdd 0 {vdd}
-vdd_test vdd_test 0 {vdd}
-vref vref_source 0 {vref}
+* supplies and reference, ramped from zero
+* the run starts from the array's .ic state instead of an operating point, which with the
+* controller image took up to 14 minutes to converge
+vdd vdd 0 pwl(0 0 1u {vdd})
+vdd_test vdd_test 0 pwl(0 0 1u {vdd})
+vref vref_source 0 pwl(0 0 1u {vref})
 rref vref_source vref 1k
 vss vss 0 0
 
@@ -185,10 +188,12 @@ save v(vrail) v(window) v(done) v(precharge_n) i(vdd) i(vref) i(varray)
 stop when v(done) > 0.9
 
 * steps of at most 1 us, the Icarus image's tick, so that a rejected step never takes d_cosim's time back
-tran 0.1u 7m 0 1u
+tran 0.1u 7m 0 1u uic
 rusage all
 
-meas tran write_rail find v(vrail) when v(precharge_n)=0.9 rise=1
+* the rail as each of the two writes starts, after the power-up ramp
+meas tran write_rail_even find v(vrail) when v(precharge_n)=0.9 rise=1 td=10u
+meas tran write_rail_odd find v(vrail) when v(precharge_n)=0.9 rise=2 td=10u
 meas tran window_open when v(window)=0.9 rise=1
 meas tran window_close when v(window)=0.9 fall=1
 meas tran rail avg v(vrail) from=$&window_open to=$&window_close
@@ -198,7 +203,7 @@ meas tran array avg i(varray) from=$&window_open to=$&window_close
 let rail_mv = rail*1000
 let istandby_ua = (-supply - reference - array)*1e6
 let iarray_ua = array*1e6
-let write_rail_mv = write_rail*1000
+let write_rail_mv = (write_rail_even lt write_rail_odd ? write_rail_even : write_rail_odd)*1000
 print rail_mv istandby_ua iarray_ua write_rail_mv
 .endc
 

@@ -18,6 +18,16 @@ xwr_bl_d   wr_bl data_n      vss    vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.
 xwr_blb_en blb  write_enable wr_blb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=0.29
 xwr_blb_d  wr_blb data       vss    vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=0.29 ps=4.58
 
+* the other bitline is driven to the rail, not left floating from precharge
+* a write takes eight rows at once, and the cells that still hold the old data would
+* otherwise discharge the floating bitline and write themselves back (fs_hot)
+xwe_p write_enable_n write_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwe_n write_enable_n write_enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwr_bl_up_en  up_bl  write_enable_n vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=0.29
+xwr_bl_up_d   bl     data_n         up_bl vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=0.29 ps=4.58
+xwr_blb_up_en up_blb write_enable_n vrail vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=0.29
+xwr_blb_up_d  blb    data           up_blb vrail sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=0.29 ps=4.58
+
 * isolation gate, low only between precharge and sense
 * the latch's pull-ups must never reach the bitlines while they are precharged to the rail,
 * or they hold a standby rail near vdd less a threshold
