@@ -1,6 +1,9 @@
 `timescale 1ns/1ps
 
-// margin figures from three hold SNM sweeps and the settled rail
+// margin figures from hold SNM sweeps and the settled rail
+// With +survey the model prints each supply's lobe statistics and stops, so that the bench
+// can place the fit supplies; without it, exactly three supplies are fitted. A supply's cells
+// may come in several files (+parts=N, +vtcJ_K for part K), one for each deck that swept them.
 module rudlow_margin;
 
   rudlow_retention retention ();
@@ -8,16 +11,43 @@ module rudlow_margin;
   initial begin
     string path;
     real volts, rail_mv, tail_volts;
+    int count, parts, millivolts;
+    bit survey;
 
-    for (int j = 0; j < 3; j++) begin
-      if (!$value$plusargs($sformatf("vtc%0d=%%s", j), path) || !$value$plusargs($sformatf("supply%0d=%%f", j), volts))
-        $fatal(1, "margin: +vtc%0d and +supply%0d are needed", j, j);
-      retention.read_supply(path, volts);
+    survey = $test$plusargs("survey");
+    if (!$value$plusargs("supplies=%d", count)) count = 3;
+    if (!$value$plusargs("parts=%d", parts)) parts = 1;
+    if (count < 1 || count > retention.MAX_SUPPLIES || (!survey && count != 3))
+      $fatal(1, "margin: %0d supplies given", count);
+    if (parts < 1) $fatal(1, "margin: %0d parts given", parts);
+
+    // lobe statistics
+    for (int j = 0; j < count; j++) begin
+      if (!$value$plusargs($sformatf("supply%0d=%%f", j), volts))
+        $fatal(1, "margin: +supply%0d is needed", j);
+      for (int k = 0; k < parts; k++) begin
+        if (!$value$plusargs($sformatf("vtc%0d_%0d=%%s", j, k), path)
+            && !(parts == 1 && $value$plusargs($sformatf("vtc%0d=%%s", j), path)))
+          $fatal(1, "margin: +vtc%0d_%0d is needed", j, k);
+        retention.read_cells(path);
+        if (retention.fault != "") $fatal(1, "margin: %s", retention.fault);
+      end
+      retention.end_supply(volts);
       if (retention.fault != "") $fatal(1, "margin: %s", retention.fault);
-      $display("snm_mean_%0dmv_mv = %.3f", $rtoi(volts * 1000.0 + 0.5), retention.lobe_mean[j] * 1000.0);
-      $display("snm_sigma_%0dmv_mv = %.3f", $rtoi(volts * 1000.0 + 0.5), retention.lobe_sigma[j] * 1000.0);
+      millivolts = $rtoi(volts * 1000.0 + 0.5);
+      if (survey) begin
+        $display("survey %0d %.3f %.3f %0d %0d", millivolts, retention.lobe_mean[j] * 1000.0,
+                 retention.lobe_sigma[j] * 1000.0, retention.lobe_clipped[j], retention.lobe_count[j]);
+      end else begin
+        $display("fit_supply%0d_mv = %0d", j, millivolts);
+        $display("snm_mean%0d_mv = %.3f", j, retention.lobe_mean[j] * 1000.0);
+        $display("snm_sigma%0d_mv = %.3f", j, retention.lobe_sigma[j] * 1000.0);
+        $display("clipped%0d_pct = %.2f", j, retention.clipped_share(j) * 100.0);
+      end
     end
+    if (survey) $finish;
 
+    // fit and tail
     retention.fit();
     if (retention.fault != "") $fatal(1, "margin: %s", retention.fault);
     retention.tail(tail_volts);

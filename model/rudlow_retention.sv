@@ -8,11 +8,16 @@ module rudlow_retention;
 
   localparam int MAX_POINTS = 401;
   localparam int MAX_CELLS = 1000;
-  localparam int MAX_SUPPLIES = 3;
+  localparam int MAX_SUPPLIES = 32;
   localparam int GRID = 400;
   localparam real SQRT2 = 1.4142135623730951;
   localparam int ARRAY_BITS = 32768;
   localparam real ARRAY_YIELD = 0.99;
+
+  // a fit supply may have at most this share of lobes at or below zero, and the
+  // tail must lie within REACH of the nearest fit supply
+  localparam real CLIPPED_SHARE = 0.01;
+  localparam real REACH = 0.1;
 
   // transfer curves of one cell: left gives q against qb, right gives qb against q
   real sweep [0:MAX_POINTS-1];
@@ -27,10 +32,16 @@ module rudlow_retention;
   real supply_volts [0:MAX_SUPPLIES-1];
   real lobe_mean [0:MAX_SUPPLIES-1];
   real lobe_sigma [0:MAX_SUPPLIES-1];
+  int  lobe_count [0:MAX_SUPPLIES-1];
+  int  lobe_clipped [0:MAX_SUPPLIES-1];
   int  supplies = 0;
 
   // equation 3.2 about the middle supply
   real v0, mu0, a_fit, b_fit, sigma0, c_fit;
+
+  // supplies searched for the tail; fit() narrows them to the reach of its supplies
+  real reach_low = 0.05;
+  real reach_high = 1.2;
 
   // every routine sets this on bad input; callers stop on it
   string fault = "";
@@ -86,9 +97,25 @@ module rudlow_retention;
   endtask
 
   // the largest square in a lobe has its diagonal at constant u
+  real gap [1:GRID-1];
+
+  function automatic real largest(input int first, input int last, input real sign);
+    real best;
+    best = 0.0;
+    for (int k = first; k <= last; k++)
+      if (sign * gap[k] > best) best = sign * gap[k];
+    return best / SQRT2;
+  endfunction
+
+  // A bistable cell's curves cross at its metastable point, where the gap turns from positive
+  // (upper-left eye) to negative (lower-right eye); its stable points may lie beyond the shared
+  // range of u. With no such crossing the cell keeps one state at most: the eye on the near side
+  // of its one stable point survives and the other lobe is clipped at zero. Beyond a stable point
+  // the curves part again, so taking the largest gap over the whole range would count that
+  // sliver as a lobe.
   task automatic lobes(output real upper_left, output real lower_right);
-    real u_min_a, u_max_a, u_min_b, u_max_b, u_lo, u_hi, u, d, on_a, on_b;
-    int segment_a, segment_b;
+    real u_min_a, u_max_a, u_min_b, u_max_b, u_lo, u_hi, u, on_a, on_b;
+    int segment_a, segment_b, metastable, stable;
     upper_left = -1.0e9;
     lower_right = -1.0e9;
     if (points < 3) begin
@@ -112,6 +139,8 @@ module rudlow_retention;
       fault = "the two transfer curves share no range of u";
       return;
     end
+
+    // gap between the curves across the shared range
     segment_a = 0;
     segment_b = 0;
     for (int k = 1; k < GRID; k++) begin
@@ -119,24 +148,46 @@ module rudlow_retention;
       along(u, 1'b1, segment_a, on_a);
       along(u, 1'b0, segment_b, on_b);
       if (fault != "") return;
-      d = on_a - on_b;
-      if (d / SQRT2 > upper_left) upper_left = d / SQRT2;
-      if (-d / SQRT2 > lower_right) lower_right = -d / SQRT2;
+      gap[k] = on_a - on_b;
+    end
+
+    // crossings nearest the middle
+    metastable = 0;
+    stable = 0;
+    for (int k = 2; k < GRID; k++) begin
+      if (gap[k-1] > 0.0 && gap[k] <= 0.0 && (metastable == 0 || (k - GRID / 2) ** 2 < (metastable - GRID / 2) ** 2))
+        metastable = k;
+      if (gap[k-1] <= 0.0 && gap[k] > 0.0 && (stable == 0 || (k - GRID / 2) ** 2 < (stable - GRID / 2) ** 2))
+        stable = k;
+    end
+
+    if (metastable != 0) begin
+      upper_left = largest(1, metastable - 1, 1.0);
+      lower_right = largest(metastable, GRID - 1, -1.0);
+    end else if (stable > GRID / 2 || (stable == 0 && gap[1] <= 0.0)) begin
+      upper_left = 0.0;
+      lower_right = largest(1, stable == 0 ? GRID - 1 : stable - 1, -1.0);
+    end else begin
+      upper_left = largest(stable == 0 ? 1 : stable, GRID - 1, 1.0);
+      lower_right = 0.0;
     end
   endtask
 
+  // lobe sums over the files read for the next supply
+  real lobe_sum = 0.0;
+  real lobe_square = 0.0;
+  int  cells_read = 0;
+  int  clipped_read = 0;
+
   // ngspice ascii raw file of a dc sweep: the sweep, then v(qN) and v(qbN) for N cells
-  task automatic read_supply(input string path, input real volts);
+  task automatic read_cells(input string path);
     int fd, count, variables, file_points, index, cells, number, found;
     string line, name, kind;
     int column_left [0:MAX_CELLS-1];
     int column_right [0:MAX_CELLS-1];
-    real sum, square, upper_left, lower_right, value;
+    real upper_left, lower_right, value, sum, square;
+    int clipped;
 
-    if (supplies >= MAX_SUPPLIES) begin
-      fault = "more supplies than the fit takes";
-      return;
-    end
     fd = $fopen(path, "r");
     if (fd == 0) begin
       fault = {"cannot open ", path};
@@ -215,6 +266,7 @@ module rudlow_retention;
 
     sum = 0.0;
     square = 0.0;
+    clipped = 0;
     points = file_points;
     for (int c = 0; c < cells; c++) begin
       for (int p = 0; p < points; p++) begin
@@ -226,18 +278,61 @@ module rudlow_retention;
       if (fault != "") return;
       sum += upper_left + lower_right;
       square += upper_left * upper_left + lower_right * lower_right;
+      clipped += (upper_left <= 0.0) + (lower_right <= 0.0);
     end
-    supply_volts[supplies] = volts;
-    lobe_mean[supplies] = sum / (2 * cells);
-    lobe_sigma[supplies] = $sqrt((square - sum * sum / (2 * cells)) / (2 * cells - 1));
-    supplies++;
+    lobe_sum += sum;
+    lobe_square += square;
+    clipped_read += clipped;
+    cells_read += cells;
   endtask
+
+  // statistics of every cell read since the last supply
+  task automatic end_supply(input real volts);
+    int lobes_read;
+    lobes_read = 2 * cells_read;
+    if (supplies >= MAX_SUPPLIES)
+      fault = $sformatf("more than %0d supplies", MAX_SUPPLIES);
+    else if (cells_read < 2)
+      fault = $sformatf("%0d cells read at %.3f V", cells_read, volts);
+    else begin
+      supply_volts[supplies] = volts;
+      lobe_mean[supplies] = lobe_sum / lobes_read;
+      lobe_sigma[supplies] = $sqrt((lobe_square - lobe_sum * lobe_sum / lobes_read) / (lobes_read - 1));
+      lobe_count[supplies] = lobes_read;
+      lobe_clipped[supplies] = clipped_read;
+      supplies++;
+    end
+    lobe_sum = 0.0;
+    lobe_square = 0.0;
+    cells_read = 0;
+    clipped_read = 0;
+  endtask
+
+  task automatic read_supply(input string path, input real volts);
+    read_cells(path);
+    if (fault == "") end_supply(volts);
+  endtask
+
+  function automatic real clipped_share(input int j);
+    return lobe_count[j] > 0 ? real'(lobe_clipped[j]) / lobe_count[j] : 1.0;
+  endfunction
 
   // equation 3.2: mean quadratic and sigma linear in supply, about the middle supply
   task automatic fit;
     real x1, x2, y1, y2, det, sx, sy, sxx, sxy;
     if (supplies != 3) begin
       fault = $sformatf("the fit needs three supplies, and has %0d", supplies);
+      return;
+    end
+    // a clipped lobe hides how far below zero it lies, so its supply would bend the fit
+    for (int j = 0; j < 3; j++)
+      if (lobe_count[j] <= 0 || clipped_share(j) > CLIPPED_SHARE) begin
+        fault = $sformatf("%0d of %0d lobes are clipped at zero at %.3f V, over the fit's %.0f%%",
+                          lobe_clipped[j], lobe_count[j], supply_volts[j], CLIPPED_SHARE * 100.0);
+        return;
+      end
+    if (supply_volts[0] >= supply_volts[1] || supply_volts[1] >= supply_volts[2]) begin
+      fault = "the fit's supplies must rise";
       return;
     end
     v0 = supply_volts[1];
@@ -263,6 +358,8 @@ module rudlow_retention;
     end
     c_fit = (3.0 * sxy - sx * sy) / (3.0 * sxx - sx * sx);
     sigma0 = (sy - c_fit * sx) / 3.0;
+    reach_low = supply_volts[0] - REACH;
+    reach_high = supply_volts[2] + REACH;
   endtask
 
   function automatic real mean_at(input real v);
@@ -284,21 +381,31 @@ module rudlow_retention;
     return -(x + x * x / 2.0 + x * x * x / 6.0);
   endfunction
 
+  function automatic bit holds(input real v);
+    return mean_at(v) > 0.0 && cell_failure(mean_at(v), sigma_at(v)) <= allowed_failure();
+  endfunction
+
   // bisection on supply; the failure probability falls as the supply rises
   task automatic tail(output real volts);
-    real low, high, middle, target;
-    target = allowed_failure();
-    low = 0.05;
-    high = 1.2;
-    if (sigma_at(low) <= 0.0 || sigma_at(high) <= 0.0 || mean_at(high) <= 0.0
-        || cell_failure(mean_at(high), sigma_at(high)) > target) begin
-      fault = "the fitted statistics give no tail between 0.05 and 1.2 V";
-      volts = 0.0;
+    real low, high, middle;
+    low = reach_low;
+    high = reach_high;
+    volts = 0.0;
+    if (sigma_at(low) <= 0.0 || sigma_at(high) <= 0.0) begin
+      fault = $sformatf("the fitted sigma falls to zero between %.3f and %.3f V", low, high);
+      return;
+    end
+    if (!holds(high)) begin
+      fault = $sformatf("the tail lies above %.3f V, out of the fit's reach", high);
+      return;
+    end
+    if (holds(low)) begin
+      fault = $sformatf("the tail lies below %.3f V, out of the fit's reach", low);
       return;
     end
     for (int step = 0; step < 60; step++) begin
       middle = (low + high) / 2.0;
-      if (mean_at(middle) > 0.0 && cell_failure(mean_at(middle), sigma_at(middle)) <= target)
+      if (holds(middle))
         high = middle;
       else
         low = middle;
