@@ -15,12 +15,13 @@
 .options klu chgtol=1e-15
 .param cycle=30.517578u
 
-* supplies and reference, ramped from zero
+* supplies and reference, ramped up once the bypass is on
 * the run starts from the array's .ic state instead of an operating point, which with the
-* controller image took up to 14 minutes to converge
-vdd vdd 0 pwl(0 0 1u {vdd})
-vdd_test vdd_test 0 pwl(0 0 1u {vdd})
-vref vref_source 0 pwl(0 0 1u {vref})
+* controller image took up to 14 minutes to converge; the image's first output comes a tick
+* after time zero, and the cells hold their .ic state only if the rail follows vdd up
+vdd vdd 0 pwl(0 0 1.5u 0 2.5u {vdd})
+vdd_test vdd_test 0 pwl(0 0 1.5u 0 2.5u {vdd})
+vref vref_source 0 pwl(0 0 1.5u 0 2.5u {vref})
 rref vref_source vref 1k
 vss vss 0 0
 
