@@ -9,10 +9,13 @@ LOOP_VVP := $(BUILD)/tb/loop_cosim.vvp
 CTRL_TB_VVP := $(BUILD)/tb/rudlow_ctrl_tb.vvp
 MARGIN_VVP := $(BUILD)/model/rudlow_margin.vvp
 RETENTION_TB_VVP := $(BUILD)/model/retention_tb.vvp
+CORE_GDS := $(BUILD)/gds/rudlow_canary_core.gds
+CORE_LVS := $(BUILD)/lvs/rudlow_canary_core.spice
+PYTHON_EXE ?= python3
 
 .PHONY: all loop check tests signoff clean
 
-all: $(RTL_VVP) $(LOOP_VVP) $(CTRL_TB_VVP) $(MARGIN_VVP) $(RETENTION_TB_VVP) spice/rudlow_array.spice benches/array_power_up.spice
+all: $(RTL_VVP) $(LOOP_VVP) $(CTRL_TB_VVP) $(MARGIN_VVP) $(RETENTION_TB_VVP) $(CORE_GDS) $(CORE_LVS) spice/rudlow_array.spice benches/array_power_up.spice
 
 $(RTL_VVP): rtl/rudlow_ctrl_cosim.sv rtl/rudlow_ctrl.sv
 	@mkdir -p $(@D)
@@ -33,6 +36,15 @@ $(MARGIN_VVP): model/rudlow_retention.sv model/rudlow_margin.sv
 $(RETENTION_TB_VVP): model/rudlow_retention.sv tests/model/retention_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
+
+# klayout.db is in the interpreter that $(PYTHON_EXE) names
+$(CORE_GDS): layout/rudlow_canary_core.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
+
+$(CORE_LVS): layout/lvs_netlist.py spice/rudlow_canary_core.spice spice/rudlow_canary.spice spice/rudlow_ladder.spice
+	@mkdir -p $(@D)
+	python3 $< $@
 
 spice/rudlow_array.spice: spice/make_array.py
 	python3 $< > $@
