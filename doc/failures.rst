@@ -115,14 +115,18 @@ so the deck keeps 1 us for now.
 Cells left unwritten at fs_hot
 ------------------------------
 
-Not fixed. The fs_hot checkerboard run read 24 errors. A scratch run of the same deck with
-every storage node saved shows that the cells were never written: the second write (the odd
-rows) left the cells of columns 1, 9 and 15 in their power-up state, 24 cells, and they held
-it through the search, the hold and the reads. The write pulled the rail from 1.96 V to
-1.65 V through the bypass, and at the slow-n, fast-p skew the 0.42 um pass gate against the
-0.42 um pull-up has the least write margin. The inverse pattern wrote every cell. A stronger
-write (a wider write driver or a longer wordline pulse in the test column) or a bitcell with
-more write margin is the fix to try.
+The fs_hot checkerboard run of the CI run of commit b6f40ae read 24 errors. A scratch run
+of the same deck with every storage node saved shows that the first write (eight rows at
+once) left the cells of columns 1, 9 and 15 in those rows holding their old data, and that
+these were the columns in which seven of the eight written cells held the opposite bit
+before the write, while the columns that were written held at most one. The test column's
+driver only pulled one bitline down, and with the precharge off the other bitline floated,
+so the cells that still held the old data pulled it down as well and wrote themselves back.
+The write driver now drives the other bitline to the rail through a pfet stack. Scratch runs
+of both patterns at fs_hot with it wrote and read every bit. A scratch run with the old
+driver, a 200 ns wordline pulse and the array started from its ``.ic`` state also wrote
+every cell, so the race depends on the power-up state; the driver was changed because it
+does not.
 
 Read errors that the array did not make
 ---------------------------------------
@@ -213,3 +217,122 @@ tighter tolerances (reltol 3e-4, abstol 1e-15, chgtol 1e-16, trtol 2), reruns an
 whose failures come out of ladder order, and searches again any set that does not flip
 20 mV under its failure voltage. The sweep then takes 175 to 209 CPU-seconds a corner on a
 loaded machine, over its 2-minute budget.
+
+Fixed butterfly supplies missed the fs_hot tail
+-----------------------------------------------
+
+The margin bench first swept the hold butterflies at 0.30, 0.40 and 0.50 V at every corner.
+At fs_hot the lobes measured 47.9 mV with a sigma of 20.1 mV at 0.50 V, so the tail lay above
+the highest supply and the row had no value there. The supplies are now taken from the cells.
+A survey of the first 100 cells at 0.15 to 0.85 V in 0.1 V steps gives the lowest supply above
+which no more than 1% of lobes are clipped at zero, and an estimate of the tail from the
+survey's mean over sigma. The three fit supplies are placed 50 mV apart about that estimate
+and never below the clip-free supply. The retention model refuses a fit supply with more than
+1% of its lobes clipped, and a tail that lies more than 100 mV from the fit supplies, so the
+bench then fails rather than print a margin. With the schematic (signoff sim, two samples) the
+fs_hot fit supplies are now 0.55 to 0.65 V and the tail is 599 and 608 mV.
+
+Lobe extraction counted the gap beyond a stable point
+-----------------------------------------------------
+
+The first extraction took the largest gap between the two rotated curves over their whole
+shared range. When a cell has lost an eye, its curves cross once, at its stable point, and
+part again beyond it, and that sliver was read as a lobe. In the fs_hot sweep at 0.30 V
+(sample 1), where no cell has an eye, all 1000 lobes read between 0.04 and 18 mV and none read
+zero, so a rule on clipped lobes would have passed a supply at which no cell holds data. Each
+lobe is now taken on its own side of the metastable crossing. A cell without that crossing
+keeps the eye on the near side of its stable point, and its other lobe is clipped at zero. On
+the same sweeps the model now counts 500 of 1000 lobes clipped at 0.30 V, 437 at 0.40 V (160
+before) and 9 at 0.50 V.
+
+Settle read before the controller had settled
+---------------------------------------------
+
+The bench read the rail after a fixed 56 cycles. In one ss_cold sample the controller had not
+raised ``settled`` by then (code 18), so its rail may have been taken in mid-search. The settle
+run now stops where ``settled`` rises, takes the rail over the two cycles before it, and runs
+for at most 150 cycles, which covers the longest search from start code 0: the walk to code 0,
+a return to code 31 after a failing first decision, three cycles a code down to code 0 and the
+verify. The bench fails without a margin if ``settled`` has not risen by then, or if ``floor``
+or ``ceiling`` is set. Searches longer than 56 cycles do occur: in runs made while a redesign
+of the canary core was under way (not in this tree), one ff_hot sample settled after 96.5
+cycles and one sf_hot sample after 125.5.
+
+Butterfly deck over the memory budget
+-------------------------------------
+
+The kit gives every mismatched device its own model card, so the 500-cell butterfly deck held
+2.4 GB, at the edge of the 2.5 GB budget of a run. The cells are now swept in ten decks of 50,
+of about 260 MB each, and the settle run (about 715 MB) sets the bench's peak. Each deck takes its own seed, derived from the sample's, ahead of the
+header, because ngspice keeps the first seed option that it reads and the header's seed alone
+would draw the same 50 cells in every deck. The bench compares two decks' sweeps and fails if
+they are the same.
+
+Margin runs over their CPU budget
+---------------------------------
+
+A margin run may take 6 CPU-minutes. With the survey and the settle run to ``settled``, the
+runs took 304 to 666 CPU-seconds (schematic, signoff sim at five corners with two samples
+each, on a machine shared with other simulations, and partly while a redesign of the canary
+core, not in this tree, was under way), and only two of the twelve stayed within 360 s. The butterflies take about 100 s of a
+run (survey 17 to 30 s, fit 65 to 82 s, Icarus included) and the settle the rest, 213 to
+574 s. The settle deck then started from an operating point, which with the controller image
+needs gmin stepping, and used ``chgtol=1e-17``. It now starts from ramped supplies with
+``uic`` and ``chgtol=1e-15``, as the loop deck does (see the entries at the end). With that,
+signoff sim of margin at tt on this tree took 286 and 296 CPU-seconds, with settles of 185
+and 196 s that parked at codes 18 and 20 after 43.5 and 51.5 cycles.
+
+Drawn canary core misses the detector limit
+-------------------------------------------
+
+These figures come from the extracted layout (C only), in scratch runs of the detector deck
+at ss_cold. On the first drawn ``rudlow_canary_core`` the detector resolves in 11.9 us
+against its limit of 10 us, where the same deck on the schematic without its estimated wire
+loads gives 8.8 us. Each set's four canaries span the 206 um bank, so every nor input
+carries 11 to 30 fF of wiring, and the canary's channel routing puts about 9 fF on each
+storage node, against the 0.15 fF that the schematic assumes. Earlier routings resolved in
+20 to 91 us. Contacts one grid step further from the gate on the latch, write and sense
+devices, write and write_n moved away from the storage nodes, the set inputs spaced apart
+and interleaved by set in their channel, and sense and senseb labelled on the set row's own
+tracks brought it to 11.9 us. Not fixed: the set logic must be sized against the extracted
+lines, or the bank drawn compact enough that they shrink.
+
+The canary's flip time follows the routing. With three track orders in the canary's channel,
+canary 0 of set 0 flipped 8.9, 24 and 88 us after the write ended, against 3.6 us on the
+schematic. In the slowest, the rising edge of write_n lifted q about 40 mV above the rail
+through the stub coupling. The final routing flips it after 4.5 us, and the schematic with
+cq and cqb raised to 10 fF after 10 us. The stress is therefore to be checked on the
+extracted core at every corner.
+
+The layout matches the schematic only without ``cq``, ``cqb`` and the ``cwire`` capacitors,
+which signoff refuses as ideal elements. The configuration's layout key stays empty until
+the schematic drops them.
+
+The operating point took a third of each loop run
+-------------------------------------------------
+
+With the controller image in the deck and ngspice in the HSPICE compatibility mode that the
+kit needs, the loop deck's operating point went to dynamic gmin stepping and took 205 to
+842 CPU-seconds of each run (775 at tt, 842 at ss_cold, CI run of commit b6f40ae), although
+every array cell had its ``.ic``. The deck now skips it (``uic``): the run starts from the
+``.ic`` state with every other node at zero, and vdd, the test supply and the reference
+ramp up over 1 us. The controller holds the bypass on from reset, so the rail follows vdd,
+and the first write waits a cycle, so each pattern is still written at vdd (1799.4 mV at tt
+in the scratch runs below).
+
+Access edges limited by the charge tolerance
+--------------------------------------------
+
+With ``chgtol=1e-17`` each array access still cost 300 to 600 time points, packed at steps
+of 3 to 10 ps into the 1 ns ramps of its edges. The truncation check holds each device
+charge to 0.1% of the larger of the charge and ``chgtol``, so with ``1e-17`` the charges of
+a few tenths of a femtocoulomb that move on those edges were each held to 0.1% of their own
+size. A bench of the 16x16 array with its test columns and two writes and four reads
+(scratch runs at tt, 29 us) took 4543 points with ``chgtol=1e-17``, 3393 with ``1e-16``
+and 2377 with ``1e-15``, with every bit written and read right in each. Slower bridge edges
+(5 ns) and 100 fF on every driven net took more points, not fewer. A storage node holds
+about a femtocoulomb, so ``1e-15`` still holds its charge to the same error over a long
+step, and the loop deck now uses it. Scratch runs of the whole loop with it and the start
+from ``.ic`` took 8968 to 10142 points and 820 to 915 CPU-seconds at the five corners
+(about nine runs at once on eight cores), against 16,150 to 18,670 points before, and read
+every bit right in both patterns at tt and in the checkerboard at the other four corners.
