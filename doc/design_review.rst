@@ -189,8 +189,8 @@ simulation. The controller's findings are closed in the RTL and its test. The re
      - The paced descent adds about 1.2 ms over two patterns, so the loop run exceeds its
        20 CPU-minute budget.
      - Measure it; if over, let ``start_code`` bound a watched fast walk.
-     - CPU time of the loop run in the closing note. The lookout walk is built; the loop is
-       still over its budget (see V1).
+     - CPU time of the loop run in the closing note. The lookout walk is built; a loop run
+       now stays within its 20 minutes (see V1).
 
 Review of the first whole loop
 ------------------------------
@@ -212,21 +212,25 @@ plan now carries each fix.
      - blocking
      - No loop run ended. A time point cost about 0.22 s and each array access about 900
        points, so a run took over two hours.
-     - KLU, ``chgtol=1e-17`` and the default ``abstol``; accesses with shared edges; one
-       pattern a run; the operating point given the array's state; truncation loosened
-       for the reads alone; bench limit of 30 minutes.
+     - KLU with the default ``abstol`` and ``chgtol=1e-15``; accesses with shared edges; one
+       pattern a run; no operating point, the run starting from the array's ``.ic`` state
+       with ramped supplies; bench limit of 30 minutes.
      - Each loop run prints ngspice's time points, iterations and CPU time (``rusage``).
-       In the CI run of commit b6f40ae with eight runs at once a run took 1428 to 2546 CPU-seconds
-       (24 to 42 minutes) against the 20-minute budget, and two mismatch runs did not end in
-       45 minutes. Open (``signoff/pending``).
+       In the CI run of commit 632dada with eight runs at once a run took 778 to 1071
+       CPU-seconds (8,901 to 12,174 accepted points), the mismatch runs 1036 to 1090, all
+       within the 20-minute limit and eight of the fourteen over the 15 minutes aimed at; the
+       whole CI run took 41 minutes. Open for the aim (``signoff/pending``).
    * - V2
      - blocking
      - The canaries do not track the tail: set 4 fails at 595 to 730 mV while the 32 kb
        tail runs from 244 mV to above 500 mV.
      - Stress per attacked device, 35 us flip budget, taps from a canary Monte Carlo,
        nominal rail 100 mV above the tail.
-     - ``canary_sweep`` and ``margin`` at every corner. Open: the canary stress is not
-       redesigned yet (``signoff/pending``).
+     - ``canary_sweep`` and ``margin`` at every corner (table "Set 4 against the tail"
+       below). Open (``signoff/pending``): a redesign with the stress per attacked device and
+       taps from a canary Monte Carlo gave set 4 33 to 108 mV above the tail at its 99.9%
+       bound in scratch runs, but resolves the detector in 24 us at ss_cold and needs a new
+       lookout table, so it is kept apart from this tree.
    * - V3
      - serious
      - Every search walked from code 31 at three cycles a code, and ``start_code`` only set
@@ -239,22 +243,25 @@ plan now carries each fix.
      - The margin bench sweeps fixed supplies of 0.30, 0.40 and 0.50 V, so at fs_hot the
        tail lies above the sweep and the row has no value.
      - Supplies that follow the corner, fitted where at most 1% of lobes are clipped.
-     - ``margin`` at fs_hot. Open (``signoff/pending``).
+     - ``margin`` at fs_hot: in the CI run of commit 632dada the fit supplies were 0.55 to
+       0.65 V, the tail 598.9 and 607.8 mV and the margin 167.2 and 157.7 mV. Closed.
    * - V5
      - serious
      - Eight simulations at once filled the 24 GB machine and a butterfly run was killed.
      - 2.5 GB a run at most, saved nodes cut to what the figures need.
-     - Every loop run of the CI run of commit b6f40ae peaked at 2.37 GB (ngspice's own
-       figure), within 2.5 GB; the margin runs were not measured.
+     - In the CI run of commit 632dada every loop run peaked at 2449 to 2451 MB (ngspice's
+       own figure), within 2.5 GB, and every margin run at 719 MB (the bench's own figure,
+       set by its settle run; the butterflies run in decks of 50 cells).
    * - V6
      - serious
      - The loop deck's operating point failed and left every array cell metastable, so the
        first pattern was written at 1.57 V.
-     - The operating point holds every array cell in the opposite of its written state
-       (``.ic``, generated with the array), and the first write waits one cycle after
-       reset.
-     - The loop prints ``write_rail_mv``, the rail at the first write. In the CI run of commit b6f40ae every pattern was written within 18 mV of vdd: 1799.4 mV at
-       tt, 1619.3 and 1619.5 at the 1.62 V corners, 1962.9 and 1969.6 at the 1.98 V corners.
+     - No operating point: every array cell starts in the opposite of its written state
+       (``.ic``, generated with the array), the supplies ramp up once the controller's
+       bypass reaches the IP, and the first write waits one cycle after reset.
+     - The loop prints ``write_rail_mv``, the lower of the rails at its two writes. In the CI
+       run of commit 632dada every pattern was written within 18 mV of vdd: 1799.4 mV at tt,
+       1619.2 and 1619.6 at the 1.62 V corners, 1962.9 and 1969.7 at the 1.98 V corners.
        Closed.
    * - V7
      - minor
@@ -278,8 +285,10 @@ plan now carries each fix.
      - ``dout`` is taken two ticks after the strobe, and the sense latch holds its answer
        until the next access.
      - A scratch run that expects a wrong bit in one column of the first row counted
-       exactly one error, with every other bit of four rows read right. In the CI run of commit b6f40ae eight of the ten nominal runs read 0 errors; the two
-       that did not are listed under ``retention`` in ``signoff/pending``.
+       exactly one error, with every other bit of four rows read right. In the CI run of
+       commit 632dada nine of the ten nominal runs and all four mismatch runs read 0 errors;
+       the ff_hot checkerboard read 128 and is listed under ``retention`` in
+       ``signoff/pending``.
 
 Review of the changed plan
 --------------------------
@@ -324,3 +333,50 @@ One reviewer read the changed plan with its measured figures and worked cases by
      - Lookout per threshold from the five-corner sweep, rewrite on every return to 31.
      - Controller test ``fs_hot_threshold_0`` and ``_1`` (the walk ends at code 21 against
        a failing code of 18) and ``rewrite_on_return`` (passes).
+
+Set 4 against the tail
+----------------------
+
+The table follows review findings V2 and W3 at each corner, for the default threshold
+(set 4). Set 4's failure voltage is from ``canary_sweep``, the tail and the margin from
+``margin`` (two mismatch samples, whose settles park at their own codes), and the settled
+rail from the nominal ``loop`` runs (checkerboard / inverse), all in the CI run of commit
+632dada, on the schematic. The canary's own sigma has not been measured for this canary:
+the canary Monte Carlo deck belongs to the redesign that is not in this tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Set 4 fails at (mV)
+     - 32 kb tail (mV)
+     - Settled rail, loop (mV)
+     - Margin, margin bench (mV)
+   * - tt
+     - 665
+     - 384.8 / 393.0
+     - 720.1 / 680.2
+     - 285.7 / 316.1
+   * - ss_cold
+     - 640
+     - 345.5 / 350.2
+     - 646.9 / 646.9
+     - 311.9 / 344.8
+   * - ff_hot
+     - 685
+     - 439.7 / 448.5
+     - 691.4 / 691.4
+     - 261.7 / 313.4
+   * - sf_hot
+     - 595
+     - 248.0 / 256.7
+     - 600.4 / 600.4
+     - 362.8 / 373.0
+   * - fs_hot
+     - 730
+     - 598.9 / 607.8
+     - 736.1 / 736.1
+     - 167.2 / 157.7
+
+Every margin clears the 30 mV row, and every one is above the 100 mV aim, which V2 covers:
+the rail still parks 158 to 373 mV above the tail.

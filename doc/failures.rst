@@ -336,3 +336,26 @@ step, and the loop deck now uses it. Scratch runs of the whole loop with it and 
 from ``.ic`` took 8968 to 10142 points and 820 to 915 CPU-seconds at the five corners
 (about nine runs at once on eight cores), against 16,150 to 18,670 points before, and read
 every bit right in both patterns at tt and in the checkerboard at the other four corners.
+
+Checkerboard read half wrong at ff_hot
+--------------------------------------
+
+Not fixed. With the supplies ramped after the bypass reaches the IP, the ff_hot checkerboard
+run parks at code 19 and reads 128 errors, half the array (scratch run of the generated deck,
+commit d9c5032). A scratch run of the same deck to 48 us with the storage nodes of the first
+four rows and columns saved shows the array in the inverse pattern after the ramp and both
+writes right. The same deck with the earlier ramp, in which the bypass reached the IP only at
+the first write and the array was still metastable then, read 0 errors at ff_hot, and so does
+the inverse pattern with either ramp. A run of the whole pattern with 32 storage nodes saved
+was stopped before it ended, to keep the machine's memory for the other runs, so where the
+cells change state is not known yet. The retention row stays open for it.
+
+Checkerboard parks two codes high at tt
+---------------------------------------
+
+Not fixed. With the same ramp the tt checkerboard parks at code 21 (720 mV), where the inverse
+and the earlier ramp park at 19, and reads every bit right. The group was seen failing at code
+20, 35 mV above set 4's failure voltage in the canary sweep. Whether a canary flips during the
+rail's undershoot after the step to code 20 (one-code settling takes 11 to 16 us, see
+"Entry and one-code settling miss their budgets") or in a numerical step has not been
+analysed.

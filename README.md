@@ -31,27 +31,27 @@ device hold the rail on a MIM decoupler. The IP runs from 1.8 V (1.62 to 1.98 V,
 
 ## Results
 
-All figures are from schematic simulation (no block is drawn yet), from the `.ci/run` on a
-clean clone of commit b6f40ae ("Loop deck at trtol 1 throughout with a 45-minute bench limit ...")
-(its `spec/table.md`, and the run logs for the figures that the table does not hold). That
-run ended in `SIGNOFF FAIL` for `signoff/rudlow.toml` only because of one stale open item
-(`tracking_mv`, now removed); every failing row was on the open list. The loop bench's limit
-has since been raised from 45 to 60 minutes and nothing else that runs has changed.
+All figures are from schematic simulation, from the `.ci/run` on a clean clone of commit
+632dada ("Open items and design failures ...") (its `spec/table.md`, and the run logs for the
+figures that the table does not hold). Both configurations ended in `SIGNOFF OPEN`, with every
+failing row on the open list, and the whole run took 41 minutes on eight cores. The canary
+core is drawn and passes DRC, LVS and extraction in its own configuration; the system benches
+still simulate its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Whole loop settles one step above the threshold set, typical (`function_typical`) | settled = 1 | 1 in both patterns | met |
 | Same, every corner (`function`) | settled = 1 | 1 in all ten runs | met |
-| Checkerboard and inverse held 20 us, read at 1.8 V (`retention`) | 0 errors | 0 in eight runs; 256 at tt and 24 at fs_hot in the checkerboard | open |
-| Retention with mismatch, two samples at tt (`retention_mismatch`) | 0 errors | 0 in the two runs that ended; two stopped at 45 minutes | open |
-| Settled rail above the 32 kb tail (`margin`) | at least 30 mV | 264 to 384 mV at four corners; no tail found at fs_hot | open |
+| Checkerboard and inverse held 20 us, read at 1.8 V (`retention`) | 0 errors | 0 in nine runs; 128 in the ff_hot checkerboard | open |
+| Retention with mismatch, two samples at tt (`retention_mismatch`) | 0 errors | 0 in all four runs | met |
+| Settled rail above the 32 kb tail (`margin`) | at least 30 mV | 158 to 373 mV | met |
 | Regulator phase margin, 0 and 70 C (`stability`) | at least 45 deg | 66.3 deg worst (tt, 0 C) | met |
 | Self-biased references after a 10 us ramp (`startup`) | at most 20 us | 0.23 us worst (ss_cold) | met |
 | Detector resolves a canary at the 0.30 V code, ss_cold (`detector`) | at most 10 us | 9.33 us | met |
-| Standby current, tt (`standby_current`) | at most 6 uA | 3.09 and 3.00 uA | met |
+| Standby current, tt (`standby_current`) | at most 6 uA | 3.09 and 2.98 uA | met |
 | Model and transistors on the same code (`model_agreement`) | 0 | no model yet | open |
 | Logic bench, reset test, OpenROAD flow | 0 / 0 / 0, slack at least 0 | not built yet | open |
-| Detector on the drawn core (`rudlow_canary_core`) | at most 10 us | 9.33 us on the schematic core; not drawn yet | open |
+| Detector on the drawn core (`rudlow_canary_core`) | at most 10 us | 11.88 us on the extracted core | open |
 | Settled rail at tt, highest settled rail (stretch) | at most 920 mV | 680 to 720 mV at tt, 736 mV highest (fs_hot) | met |
 | Canary linearity (`linearity`, stretch) | at most 10 mV | 9.3 mV at ss_cold, 13.8 at tt, 20 to 29 at the hot corners | unmet |
 
@@ -59,30 +59,30 @@ The loop at each corner, one run per pattern (checkerboard / inverse):
 
 | Corner | Code | Rail (mV) | Read errors | Standby current (uA) | CPU time (s) |
 |---|---|---|---|---|---|
-| tt | 21 / 19 | 720.1 / 680.2 | 256 / 0 | 3.09 / 3.00 | 2131 / 2330 |
-| ss_cold | 19 / 19 | 666.5 | 0 / 0 | 2.50 | 2347 / 2353 |
-| ff_hot | 19 / 19 | 691.4 | 0 / 0 | 7.45 | 1941 / 1937 |
-| sf_hot | 15 / 15 | 600.4 | 0 / 0 | 2.74 | 2053 / 2103 |
-| fs_hot | 22 / 22 | 736.1 | 24 / 0 | 10.47 | 1448 / 1428 |
+| tt | 21 / 19 | 720.1 / 680.2 | 0 / 0 | 3.09 / 2.98 | 826 / 894 |
+| ss_cold | 18 / 18 | 646.9 | 0 / 0 | 2.48 | 891 / 885 |
+| ff_hot | 19 / 19 | 691.4 | 128 / 0 | 7.47 / 7.48 | 1071 / 932 |
+| sf_hot | 15 / 15 | 600.4 | 0 / 0 | 2.74 | 931 / 927 |
+| fs_hot | 22 / 22 | 736.1 | 0 / 0 | 10.47 | 829 / 778 |
 
-The tt checkerboard parked at code 21 because every array cell and three canary sets flipped
-in one time step at code 20, a numerical jump rather than a circuit failure (design failures,
-"Every cell flips at code 20 in the checkerboard run at tt"); the inverse parked at 19. The
-fs_hot errors are 24 cells that the checkerboard's second write left unwritten, at the skew
-with the least write margin (design failures, "Cells left unwritten at fs_hot"). A loop run takes 24 to 42 CPU-minutes with eight runs at
-once, against a budget of 20, and the whole CI run took 85 minutes against 45.
+The two mismatch samples at tt park at codes 18 and 20 in both patterns and read every bit
+right (1036 to 1090 CPU-seconds a run). A loop run holds 2.45 GB. Why half of the ff_hot
+checkerboard reads back wrong is not found yet, and the tt checkerboard parks two codes above
+the inverse (design failures, "Checkerboard read half wrong at ff_hot" and "Checkerboard parks
+two codes high at tt").
 
-The margin bench (two mismatch samples a corner) gives the 32 kb tail at 384 and 390 mV at tt,
-340 and 343 at ss_cold, 437 and 445 at ff_hot and 243 and 245 at sf_hot, with the settled rail
-264 to 384 mV above it. The canaries do not yet track the tail, which is the next work. At tt
-the eight canary sets fail at 525, 555, 590, 625, 665, 705, 745 and 785 mV of rail, and at
-fs_hot at 670 to 850 mV (`canary_sweep` in the same run).
+The margin bench (two mismatch samples a corner) gives the 32 kb tail at 385 and 393 mV at tt,
+345 and 350 at ss_cold, 440 and 448 at ff_hot, 248 and 257 at sf_hot and 599 and 608 at
+fs_hot, with the settled rail 158 to 373 mV above it. The canaries do not yet track the tail,
+which is the next work. At tt the eight canary sets fail at 525, 555, 590, 625, 665, 705, 745
+and 785 mV of rail, and set 4 at 595 to 730 mV over the corners (`canary_sweep` in the same
+run).
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller and the loop sequencer for ngspice's `d_cosim`, the controller test, the retention model and its tests |
+| `make` | builds the controller and the loop sequencer for ngspice's `d_cosim`, the controller test, the retention model and its tests, and the canary core's GDS and LVS netlist |
 | `make loop` | runs the whole loop at the typical corner, both patterns, and prints its figures |
 | `make check` | runs the project's tests and then `signoff run`, whole, on each configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 
@@ -102,4 +102,5 @@ failed is on the list of open items in `signoff/pending`, which CI prints.
 | `model/` | hold SNM statistics and the 32 kb retention tail |
 | `signoff/` | the signoff configurations (`rudlow.toml` for the whole IP, `rudlow_canary_core.toml` for the drawn core), the copies of the locked limits, and the open items |
 | `tests/` | measurement and controller tests, with their inputs in `tests/cases/` |
-| `doc/` | design review and design failures |
+| `layout/` | the klayout.db script that draws the canary core, and the script that writes its netlist for LVS |
+| `doc/` | design review, design failures and a picture of the drawn canary core |
