@@ -13,7 +13,7 @@ CORE_GDS := $(BUILD)/gds/rudlow_canary_core.gds
 CORE_LVS := $(BUILD)/lvs/rudlow_canary_core.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all loop check tests signoff clean
+.PHONY: all loop crossed check tests signoff clean
 
 all: $(RTL_VVP) $(LOOP_VVP) $(CTRL_TB_VVP) $(MARGIN_VVP) $(RETENTION_TB_VVP) $(CORE_GDS) $(CORE_LVS) spice/rudlow_array.spice benches/array_power_up.spice
 
@@ -55,6 +55,11 @@ benches/array_power_up.spice: spice/make_array.py
 # both patterns at the typical corner, nominal devices
 loop: all
 	signoff sim $(CONFIG) loop --corner tt --samples 0
+
+# the short benches at the crossed corners of benches/crossed.toml, outside CI
+CROSSED := ff_hot_low,sf_cold_low,sf_cold_high,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,ff_hot_res_high,ss_cold_res_low
+crossed: all
+	signoff sim benches/crossed.toml stability startup detector canary_sweep --corner $(CROSSED) --out build/crossed
 
 tests: all
 	python3 -m pytest -q tests

@@ -359,3 +359,18 @@ and the earlier ramp park at 19, and reads every bit right. The group was seen f
 rail's undershoot after the step to code 20 (one-code settling takes 11 to 16 us, see
 "Entry and one-code settling miss their budgets") or in a numerical step has not been
 analysed.
+
+Set outputs misread at the 0.30 V code at crossed corners
+--------------------------------------------------------
+
+Not fixed. The detector bench, which holds the rail at the 0.30 V code, gave no value at seven
+of the nine crossed corners (``make crossed``, schematic), while it resolves in 9.3 us at
+ss_cold. At fs, 0 or 70 C, the set inverter's wide lvt pull-up, sized for speed at ss, 0 C,
+leaks more than its narrow pull-down drives, so ``sense`` rests at the rail (0.294 V with
+``senseb`` at 0.299 V) while every canary holds, and the shifter reads a failure. At sf, 0 C,
+the canary's sense pull-up cannot lift its output after the canary flips, so the nor never
+pulls ``senseb`` down (0.23 V) and the failure is missed. At ff, 70 C, ``sense`` rests at
+0.17 V while the set holds, and the shifter, whose loads carry about 0.2 nA, cannot pull its
+output down against its input pair's leakage. The set's output stage and the shifter need
+ratios that hold over the skews at the lowest codes, or the lowest codes must be kept out of
+the search at those corners.

@@ -84,6 +84,7 @@ run).
 |---|---|
 | `make` | builds the controller and the loop sequencer for ngspice's `d_cosim`, the controller test, the retention model and its tests, and the canary core's GDS and LVS netlist |
 | `make loop` | runs the whole loop at the typical corner, both patterns, and prints its figures |
+| `make crossed` | runs the short benches at the crossed corners of `benches/crossed.toml`, outside CI (results in `doc/crossed_corners.rst`) |
 | `make check` | runs the project's tests and then `signoff run`, whole, on each configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 
 The project needs `signoff`, the sign-off command installed on the development machines,
@@ -103,4 +104,4 @@ failed is on the list of open items in `signoff/pending`, which CI prints.
 | `signoff/` | the signoff configurations (`rudlow.toml` for the whole IP, `rudlow_canary_core.toml` for the drawn core), the copies of the locked limits, and the open items |
 | `tests/` | measurement and controller tests, with their inputs in `tests/cases/` |
 | `layout/` | the klayout.db script that draws the canary core, and the script that writes its netlist for LVS |
-| `doc/` | design review, design failures and a picture of the drawn canary core |
+| `doc/` | design review, design failures, the crossed-corner runs and a picture of the drawn canary core |
