@@ -341,14 +341,16 @@ Checkerboard read half wrong at ff_hot
 --------------------------------------
 
 Not fixed. With the supplies ramped after the bypass reaches the IP, the ff_hot checkerboard
-run parks at code 19 and reads 128 errors, half the array (scratch run of the generated deck,
-commit d9c5032). A scratch run of the same deck to 48 us with the storage nodes of the first
-four rows and columns saved shows the array in the inverse pattern after the ramp and both
-writes right. The same deck with the earlier ramp, in which the bypass reached the IP only at
-the first write and the array was still metastable then, read 0 errors at ff_hot, and so does
-the inverse pattern with either ramp. A run of the whole pattern with 32 storage nodes saved
-was stopped before it ended, to keep the machine's memory for the other runs, so where the
-cells change state is not known yet. The retention row stays open for it.
+run parks at code 19 and reads 128 errors, half the array (CI run of commit 632dada). A
+scratch run of the same deck with the storage nodes of two columns saved shows both writes
+right, and then every cell of the even rows and canary set 4 changing state together in one
+41 ns step at 446.24 us, in mid-search at code 24 with the rail at 0.796 V, after steps of
+0.25 to 0.39 us in which nothing moved. Set 4 fails near 685 mV at ff_hot, so its flip at
+0.80 V is not the circuit's. This is the numerical jump of "Every cell flips at code 20 in
+the checkerboard run at tt", now with ``chgtol=1e-15``; the same deck with the earlier ramp
+passed ff_hot with every bit right, so the jump follows the run's step history, not a
+setting. A step limit below 1 us passed the tt case once and is the next thing to try at both
+corners.
 
 Checkerboard parks two codes high at tt
 ---------------------------------------

@@ -66,10 +66,11 @@ The loop at each corner, one run per pattern (checkerboard / inverse):
 | fs_hot | 22 / 22 | 736.1 | 0 / 0 | 10.47 | 829 / 778 |
 
 The two mismatch samples at tt park at codes 18 and 20 in both patterns and read every bit
-right (1036 to 1090 CPU-seconds a run). A loop run holds 2.45 GB. Why half of the ff_hot
-checkerboard reads back wrong is not found yet, and the tt checkerboard parks two codes above
-the inverse (design failures, "Checkerboard read half wrong at ff_hot" and "Checkerboard parks
-two codes high at tt").
+right (1036 to 1090 CPU-seconds a run). A loop run holds 2.45 GB. Half of the ff_hot
+checkerboard changes state in one time step in mid-search, a numerical jump of the simulator
+rather than a circuit failure, and the tt checkerboard parks two codes above the inverse
+(design failures, "Checkerboard read half wrong at ff_hot" and "Checkerboard parks two codes
+high at tt").
 
 The margin bench (two mismatch samples a corner) gives the 32 kb tail at 385 and 393 mV at tt,
 345 and 350 at ss_cold, 440 and 448 at ff_hot, 248 and 257 at sf_hot and 599 and 608 at
