@@ -94,7 +94,7 @@ deck therefore keeps ``trtol`` at 1, and a run costs 25 to 31 CPU-minutes, over 
 (see the open items).
 
 Every cell flips at code 20 in the checkerboard run at tt
---------------------------------------------------------
+---------------------------------------------------------
 
 Not fixed. In the checkerboard run at tt, with ``trtol`` at 1, every array cell changed
 state in one 121 ns time step at 754 us, after five steps of 1 us at code 20 with the rail
@@ -363,7 +363,7 @@ rail's undershoot after the step to code 20 (one-code settling takes 11 to 16 us
 analysed.
 
 Set outputs misread at the 0.30 V code at crossed corners
---------------------------------------------------------
+---------------------------------------------------------
 
 Not fixed. The detector bench, which holds the rail at the 0.30 V code, gave no value at seven
 of the nine crossed corners (``make crossed``, schematic), while it resolves in 9.3 us at
