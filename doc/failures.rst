@@ -349,8 +349,11 @@ right, and then every cell of the even rows and canary set 4 changing state toge
 0.80 V is not the circuit's. This is the numerical jump of "Every cell flips at code 20 in
 the checkerboard run at tt", now with ``chgtol=1e-15``; the same deck with the earlier ramp
 passed ff_hot with every bit right, so the jump follows the run's step history, not a
-setting. A step limit below 1 us passed the tt case once and is the next thing to try at both
-corners.
+setting. Scratch runs of the same decks with the step limit at 0.5 us instead of 1 us read
+every bit right at ff_hot (code 19) and parked the tt checkerboard at code 19, in 899 and
+882 CPU-seconds on a machine running two simulations. The limit is not changed yet, because
+the whole CI has not been run with it and the mismatch runs at tt already take 1036 to 1090
+CPU-seconds of their 20 minutes.
 
 Checkerboard parks two codes high at tt
 ---------------------------------------
