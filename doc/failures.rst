@@ -363,7 +363,7 @@ and the earlier ramp park at 19, and reads every bit right. The group was seen f
 20, 35 mV above set 4's failure voltage in the canary sweep. Whether a canary flips during the
 rail's undershoot after the step to code 20 (one-code settling takes 11 to 16 us, see
 "Entry and one-code settling miss their budgets") or in a numerical step has not been
-analysed.
+analysed. With the step limit at 0.5 us the same deck parks at code 19 (previous entry).
 
 Set outputs misread at the 0.30 V code at crossed corners
 ---------------------------------------------------------
