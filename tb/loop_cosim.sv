@@ -30,13 +30,13 @@ module loop_cosim (
     .data_even, .data_odd, .wordline, .threshold, .start_code
   );
 
-  // ngspice 45 stalls or drops d_cosim outputs wider than 32 bits, so the columns take their
-  // data from two lines, even and odd, which is all that a checkerboard needs
   // d_cosim passes an output on only when it changes, and a bypass that is high from time zero
   // never does; held low for the first tick, it reaches the IP during the supply ramp
   logic started = 1'b0;
   initial #1 started = 1'b1;
 
+  // ngspice 45 stalls or drops d_cosim outputs wider than 32 bits, so the columns take their
+  // data from two lines, even and odd, which is all that a checkerboard needs
   assign out_bus = {code, bypass && started, canary_write, strobe, read_mode, window, done,
                     data_odd, data_even, wordline};
 

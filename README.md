@@ -31,7 +31,8 @@ device hold the rail on a MIM decoupler. The IP runs from 1.8 V (1.62 to 1.98 V,
 
 ## Results
 
-All figures are from schematic simulation, from the `.ci/run` on a clean clone of commit
+All figures are from schematic simulation, except the drawn core's detector figure, which
+is from its extracted layout (C only). They come from the `.ci/run` on a clean clone of commit
 632dada ("Open items and design failures ...") (its `spec/table.md`, and the run logs for the
 figures that the table does not hold). Both configurations ended in `SIGNOFF OPEN`, with every
 failing row on the open list, and the whole run took 41 minutes on eight cores. The canary
