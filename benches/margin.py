@@ -22,8 +22,6 @@ SURVEY_POINTS = 40
 FIT_SPACING = 0.05
 SWEEP_STEP = 0.005
 CLIPPED_SHARE = 0.01
-ARRAY_BITS = 32768
-ARRAY_YIELD = 0.99
 
 CYCLE = 30.517578e-6
 THRESHOLD = 4
@@ -263,24 +261,6 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def allowed_failure():
-    x = math.log(ARRAY_YIELD) / ARRAY_BITS
-    return -(x + x * x / 2.0 + x * x * x / 6.0)
-
-
-def tail_ratio():
-    """Mean over sigma of a lobe at the tail: equation 2.5 with zero noise margin, solved by bisection."""
-    low, high = 0.0, 20.0
-    for _ in range(100):
-        middle = (low + high) / 2.0
-        share = math.erfc(middle / math.sqrt(2.0))
-        if share - share * share / 4.0 > allowed_failure():
-            low = middle
-        else:
-            high = middle
-    return high
-
-
 def survey_sweeps():
     return [(volts, volts / SURVEY_POINTS) for volts in SURVEY_SUPPLIES]
 
@@ -304,10 +284,10 @@ def read_survey(text, supplies):
     return rows
 
 
-def choose_supplies(rows):
+def choose_supplies(rows, target):
     """The lowest survey supply from which no supply has more than 1% of lobes clipped at zero,
-    the supply at which the survey's mean over sigma reaches the tail, and three fit supplies
-    about that estimate, none below the clip-free supply."""
+    the supply at which the survey's mean over sigma reaches the model's tail ratio (target),
+    and three fit supplies about that estimate, none below the clip-free supply."""
     if len(rows) < 2:
         fail("the survey needs at least two supplies")
     rows = sorted(rows)
@@ -326,7 +306,6 @@ def choose_supplies(rows):
     clip_free = rows[first][0]
 
     # tail estimate
-    target = tail_ratio()
     ratios = [row[1] / row[2] for row in rows]
     estimate = None
     for index in range(first, len(rows)):
@@ -377,7 +356,8 @@ def main():
         fail("two parts drew the same mismatch, so their seeds did not take")
     survey = run_model(["+survey", *model_arguments("survey", SURVEY_SUPPLIES, SURVEY_PARTS)])
     (WORK / "survey.txt").write_text(survey)
-    clip_free, estimate, supplies = choose_supplies(read_survey(survey, SURVEY_SUPPLIES))
+    target = measured(survey, "tail_ratio", "the retention model")
+    clip_free, estimate, supplies = choose_supplies(read_survey(survey, SURVEY_SUPPLIES), target)
     print(f"clip_free_mv = {clip_free * 1000.0:.0f}")
     print(f"tail_estimate_mv = {estimate * 1000.0:.1f}")
     survey_cpu = cpu_seconds()

@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 // margin figures from hold SNM sweeps and the settled rail
-// With +survey the model prints each supply's lobe statistics and stops, so that the bench
-// can place the fit supplies; without it, exactly three supplies are fitted. A supply's cells
+// With +survey the model prints each supply's lobe statistics and the lobes' mean over sigma
+// at the tail, and stops, so that the bench can place the fit supplies; without it, exactly three supplies are fitted. A supply's cells
 // may come in several files (+parts=N, +vtcJ_K for part K), one for each deck that swept them.
 module rudlow_margin;
 
@@ -45,7 +45,10 @@ module rudlow_margin;
         $display("clipped%0d_pct = %.2f", j, retention.clipped_share(j) * 100.0);
       end
     end
-    if (survey) $finish;
+    if (survey) begin
+      $display("tail_ratio = %.6f", retention.tail_ratio());
+      $finish;
+    end
 
     // fit and tail
     retention.fit();

@@ -381,6 +381,19 @@ module rudlow_retention;
     return -(x + x * x / 2.0 + x * x * x / 6.0);
   endfunction
 
+  // mean over sigma of a lobe at which a cell fails as often as the array allows
+  function automatic real tail_ratio;
+    real low, high, middle;
+    low = 0.0;
+    high = 20.0;
+    for (int step = 0; step < 100; step++) begin
+      middle = (low + high) / 2.0;
+      if (cell_failure(middle, 1.0) > allowed_failure()) low = middle;
+      else high = middle;
+    end
+    return high;
+  endfunction
+
   function automatic bit holds(input real v);
     return mean_at(v) > 0.0 && cell_failure(mean_at(v), sigma_at(v)) <= allowed_failure();
   endfunction

@@ -71,15 +71,20 @@ def survey_rows(sigma, supplies=SUPPLY_GRID, lobes=1000):
     return rows
 
 
+# the retention model's known tail, 0.1 + sqrt(2) 0.01 3.6198743 / 0.4, in mean over sigma
+TAIL_RATIO = math.sqrt(2.0) * 3.6198743
+
+
 def test_tail_ratio_matches_the_model():
-    # the retention model's known tail, 0.1 + sqrt(2) 0.01 3.6198743 / 0.4, in mean over sigma
-    assert margin.tail_ratio() == pytest.approx(math.sqrt(2.0) * 3.6198743, abs=1e-5)
+    done = vvp("model/rudlow_margin.vvp", "+survey", "+supplies=1", "+supply0=0.4", f"+vtc0={CASES / 'butterfly_known.raw'}")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert margin.measured(done.stdout, "tail_ratio") == pytest.approx(TAIL_RATIO, abs=1e-5)
 
 
 @pytest.mark.parametrize("sigma, estimate, supplies", [(0.01, 0.227982, (0.20, 0.25, 0.30)),
                                                         (0.02, 0.355964, (0.305, 0.355, 0.405))])
 def test_supplies_follow_the_tail(sigma, estimate, supplies):
-    clip_free, found, chosen = margin.choose_supplies(survey_rows(sigma))
+    clip_free, found, chosen = margin.choose_supplies(survey_rows(sigma), TAIL_RATIO)
     assert found == pytest.approx(estimate, abs=5e-4)
     assert chosen == pytest.approx(supplies, abs=1e-9)
     assert clip_free == pytest.approx(0.20 if sigma == 0.01 else 0.25)
@@ -87,7 +92,7 @@ def test_supplies_follow_the_tail(sigma, estimate, supplies):
 
 def test_supplies_do_not_depend_on_row_order():
     rows = survey_rows(0.01, margin.SURVEY_SUPPLIES)
-    assert margin.choose_supplies(rows[::-1]) == margin.choose_supplies(rows)
+    assert margin.choose_supplies(rows[::-1], TAIL_RATIO) == margin.choose_supplies(rows, TAIL_RATIO)
 
 
 def clipping(counts):
@@ -100,7 +105,7 @@ def clipping(counts):
                                                ((30, 9, 11, 0, 0), 0.30),
                                                ((9, 30, 11, 0, 0), 0.30)])
 def test_clip_free_supply_has_no_clipping_above_it(counts, clip_free):
-    found, _, chosen = margin.choose_supplies(clipping(counts))
+    found, _, chosen = margin.choose_supplies(clipping(counts), TAIL_RATIO)
     assert found == pytest.approx(clip_free)
     assert min(chosen) >= clip_free - 1e-9
 
@@ -114,7 +119,7 @@ def test_clip_free_supply_has_no_clipping_above_it(counts, clip_free):
 def test_choice_refuses_a_bad_survey(rows):
     # no supplies, clipping at the top, zero sigma, no lobes, a repeated supply, nan, a tail above the survey
     with pytest.raises(SystemExit):
-        margin.choose_supplies(rows)
+        margin.choose_supplies(rows, TAIL_RATIO)
 
 
 def test_survey_lines_are_read_whole():
