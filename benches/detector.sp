@@ -5,7 +5,7 @@
 .include ../spice/rudlow_bias.spice
 .include ../spice/rudlow_decoupler.spice
 
-.param vdd=1.8 vref=1.2
+.param vdd=1.8 vref=1.2 rail=0.30
 
 * tolerances as in the canary sweep, for storage nodes that carry picoamperes
 .options klu reltol=1e-4 abstol=1e-15 chgtol=1e-16 trtol=2
@@ -16,8 +16,8 @@ vss vss 0 0
 vref vref_source 0 {vref}
 rref vref_source vref 1k
 
-* rail held at the 0.30 V code by a regulator-like source onto the decoupler
-vrail rail_source 0 0.30
+* rail held at a code, 0.30 V unless a corner sets rail, by a regulator-like source onto the decoupler
+vrail rail_source 0 {rail}
 rrail rail_source vrail 2k
 xdecoupler vrail vss rudlow_decoupler
 
@@ -57,11 +57,14 @@ save time v(vdd) v(vrail) v(detect0) v(sense0) v(senseb0) v(xshift0.node_a)
 + v(xcore.xcanary0_0.q) v(xcore.xcanary0_0.qb)
 tran 0.05u 55u 0 0.2u
 
-* set 0, canary 0: its flip is q crossing qb after the write ends
+* set 0, canary 0: its flip is q falling through half the rail after the write ends, because
+* well under its failure voltage q falls as soon as the write ends and qb rises only microseconds
+* later, so q crossing qb would start the clock late
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 let start_switch = 0.9 * supply
-meas tran flip when v(xcore.xcanary0_0.q)=v(xcore.xcanary0_0.qb) cross=1 td=30.5u
+let rail_half = v(vrail)[length(time) - 1] / 2
+meas tran flip when v(xcore.xcanary0_0.q)=$&rail_half fall=1 td=30.5u
 meas tran resolve when v(detect0)=$&half rise=1 td=30.5u
 let resolve_us = (resolve - flip) * 1e6
 

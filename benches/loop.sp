@@ -185,7 +185,7 @@ rwl15 wl_drive15 wl_in15 1k
 
 .control
 set num_threads=1
-save v(vrail) v(window) v(done) v(precharge_n) i(vdd) i(vref) i(varray)
+save v(vrail) v(window) v(done) v(precharge_n) v(bypass) i(vdd) i(vref) i(varray)
 stop when v(done) > 0.9
 
 * steps of at most 1 us, the Icarus image's tick, so that a rejected step never takes d_cosim's time back
@@ -195,6 +195,10 @@ rusage all
 * the rail as each of the two writes starts, after the power-up ramp
 meas tran write_rail_even find v(vrail) when v(precharge_n)=0.9 rise=1 td=10u
 meas tran write_rail_odd find v(vrail) when v(precharge_n)=0.9 rise=2 td=10u
+* the lowest rail in the three cycles after the bypass opens at entry
+meas tran entry_start when v(bypass)=0.9 fall=1 td=10u
+let entry_end = entry_start + 91.55e-6
+meas tran entry_low min v(vrail) from=$&entry_start to=$&entry_end
 meas tran window_open when v(window)=0.9 rise=1
 meas tran window_close when v(window)=0.9 fall=1
 meas tran rail avg v(vrail) from=$&window_open to=$&window_close
@@ -205,7 +209,8 @@ let rail_mv = rail*1000
 let istandby_ua = (-supply - reference - array)*1e6
 let iarray_ua = array*1e6
 let write_rail_mv = (write_rail_even lt write_rail_odd ? write_rail_even : write_rail_odd)*1000
-print rail_mv istandby_ua iarray_ua write_rail_mv
+let entry_low_mv = entry_low*1000
+print rail_mv istandby_ua iarray_ua write_rail_mv entry_low_mv
 .endc
 
 .end

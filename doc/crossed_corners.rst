@@ -6,9 +6,13 @@ once at the crossings that the specification's ranges allow: fast process at 70 
 supply, both skews at both supplies and both temperatures, and the resistors and capacitors
 skewed against the transistors. The corners are in ``benches/crossed.toml`` and ``make
 crossed`` runs them (``stability``, ``startup``, ``detector`` and ``canary_sweep``); CI does
-not. The figures below are from that run on the tree of commit be616c1, schematic simulation. The
-stability bench sets its own temperatures (0 and 70 C) at each corner, so its figures for two
-corners that differ only in temperature are the same.
+not. The figures below are from schematic simulation. The phase margin, start-up and canary
+columns are from that run on the tree of commit be616c1. The detector column is from a later
+run of the detector alone, after the set logic was resized (design failures, "Set outputs
+misread at the 0.30 V code at crossed corners"), which holds the rail at the 0.30 V code and
+at the 0.50 V code at the fs crossings. The stability bench sets its own temperatures (0 and
+70 C) at each corner, so its figures for two corners that differ only in temperature are the
+same.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +29,7 @@ corners that differ only in temperature are the same.
      - ff, 1.62 V, 70 C, low
      - 66.9
      - 0
-     - no value
+     - 0.11
      - 565 / 685 / 810
      - 0.36
      - 22.4
@@ -33,7 +37,7 @@ corners that differ only in temperature are the same.
      - sf, 1.62 V, 0 C
      - 66.8
      - 0.23
-     - no value
+     - 13.5
      - 455 / 605 / 700
      - 10.0
      - 7.6
@@ -41,7 +45,7 @@ corners that differ only in temperature are the same.
      - sf, 1.98 V, 0 C
      - 66.9
      - 0
-     - no value
+     - 13.7
      - 455 / 605 / 700
      - 17.0
      - 7.9
@@ -49,7 +53,7 @@ corners that differ only in temperature are the same.
      - sf, 1.98 V, 70 C
      - 66.9
      - 0
-     - 0.78
+     - 0.52
      - 475 / 595 / 710
      - 1.31
      - 20.6
@@ -57,7 +61,7 @@ corners that differ only in temperature are the same.
      - fs, 1.62 V, 0 C
      - 81.4
      - 0
-     - no value
+     - 0.03 (0.50 V)
      - 625 / 745 / 870
      - 1.09
      - 24.0
@@ -65,7 +69,7 @@ corners that differ only in temperature are the same.
      - fs, 1.98 V, 0 C
      - 81.4
      - 0
-     - no value
+     - 0.03 (0.50 V)
      - 625 / 745 / 870
      - 1.06
      - 24.0
@@ -73,7 +77,7 @@ corners that differ only in temperature are the same.
      - fs, 1.62 V, 70 C
      - 81.4
      - 0
-     - no value
+     - 0.02 (0.50 V)
      - 665 / 730 / 850
      - 0.38
      - 27.1
@@ -81,7 +85,7 @@ corners that differ only in temperature are the same.
      - ff, 1.98 V, 70 C, high
      - 74.4
      - 0
-     - no value
+     - 0.12
      - 565 / 685 / 810
      - 0.72
      - 22.0
@@ -89,7 +93,7 @@ corners that differ only in temperature are the same.
      - ss, 1.62 V, 0 C, low
      - 61.7
      - 0
-     - 9.35
+     - 8.31
      - 485 / 640 / 765
      - 12.7
      - 11.0
@@ -99,13 +103,13 @@ stays above 45 degrees, the references start, and the sets fail in ladder order 
 flip within the 35 us budget. The rail error at code 31 is 18 mV at the corners with a 2%
 reference, as the reference itself gives.
 
-The detector fails at seven crossings. Its bench holds the rail at the 0.30 V code, where the
-set's output stage and the shifter work only near the slow corner. Scratch runs of the
-generated decks with the set's outputs printed show three ways. At the fs crossings the set
-inverter's 1.5 um lvt pull-up leaks more than its 0.42 um pull-down drives, so ``sense``
-stays at the rail while the set holds and the shifter reads a failure. At sf_cold the
-canary's own sense inverter cannot pull its output up after the flip, so ``senseb`` stays at
-0.23 V and the failure is never seen. At the fast, hot crossings ``sense`` stays at 0.17 V
-while the set holds, and the shifter, whose loads carry about 0.2 nA, stays high. None is
-mended yet; the case stays open in ``signoff/pending`` (design failures, "Set outputs misread
-at the 0.30 V code at crossed corners").
+The detector resolves at every crossing. Its chain has two pull-up edges on the rail, so it
+is slowest where the pfet is slow and cold: at sf, 0 C it takes 13.5 and 13.7 us, over the
+10 us that the specification allows at ss_cold, and this stays open in ``signoff/pending``
+(project row ``crossed_detector`` of ``benches/crossed.toml``). A canary there flips within
+17 us, so a failure still reaches the controller before its decision. At fs every set fails
+above 0.6 V and the rail never comes down to the lowest codes, and at 0.30 V an lvt pfet with
+no gate drive leaks more there than an lvt nfet carries fully on, so the set logic cannot
+read a held set. The detector is therefore held at the 0.50 V code at the fs crossings, where
+it reads correctly. The earlier set logic gave no value at seven crossings (design failures,
+"Set outputs misread at the 0.30 V code at crossed corners").

@@ -285,17 +285,26 @@ and 196 s that parked at codes 18 and 20 after 43.5 and 51.5 cycles.
 Drawn canary core misses the detector limit
 -------------------------------------------
 
-These figures come from the extracted layout (C only), in scratch runs of the detector deck
-at ss_cold. On the first drawn ``rudlow_canary_core`` the detector resolves in 11.9 us
-against its limit of 10 us, where the same deck on the schematic without its estimated wire
-loads gives 8.8 us. Each set's four canaries span the 206 um bank, so every nor input
-carries 11 to 30 fF of wiring, and the canary's channel routing puts about 9 fF on each
-storage node, against the 0.15 fF that the schematic assumes. Earlier routings resolved in
-20 to 91 us. Contacts one grid step further from the gate on the latch, write and sense
-devices, write and write_n moved away from the storage nodes, the set inputs spaced apart
-and interleaved by set in their channel, and sense and senseb labelled on the set row's own
-tracks brought it to 11.9 us. Not fixed: the set logic must be sized against the extracted
-lines, or the bank drawn compact enough that they shrink.
+These figures come from the extracted layout (C only), in runs of the detector deck at
+ss_cold. On the first drawn ``rudlow_canary_core`` the detector resolved in 11.9 us against
+its limit of 10 us, where the same deck on the schematic without its estimated wire loads
+gave 8.8 us. Each set's four canaries span the 206 um bank, so every nor input carries 11 to
+30 fF of wiring, and the canary's channel routing puts about 9 fF on each storage node,
+against the 0.15 fF that the schematic assumes. Earlier routings resolved in 20 to 91 us.
+Contacts one grid step further from the gate on the latch, write and sense devices, write
+and write_n moved away from the storage nodes, the set inputs spaced apart and interleaved by
+set in their channel, and sense and senseb labelled on the set row's own tracks brought it to
+11.9 us.
+
+A run of the extracted deck with every node of set 0 saved showed where the time went. The
+canary's q fell within 0.2 us of the end of the write, but its sense inverter, an lvt
+pull-up 0.42 um wide, then took about 8 us to lift its line across the bank to the nor's
+threshold, and the nor, the set inverter and the shifter took about 4, 2.5 and 3.5 us. The
+sense pull-up is now 1.26 um wide and its pull-down has l=0.5, which carries six times the
+current of l=0.15 at 0.30 V, ss, 0 C. The nor's pull-downs are 3 um, the set inverter 3 um
+on both sides, and the shifter's inputs 6 um. The drawn core (26,598 um2, DRC and LVS
+clean) now resolves in 8.7 us with the clock started as the next section describes (signoff
+run of the core's configuration), where the first drawn core gives 16.2 us.
 
 The canary's flip time follows the routing. With three track orders in the canary's channel,
 canary 0 of set 0 flipped 8.9, 24 and 88 us after the write ended, against 3.6 us on the
@@ -305,8 +314,34 @@ cq and cqb raised to 10 fF after 10 us. The stress is therefore to be checked on
 extracted core at every corner.
 
 The layout matches the schematic only without ``cq``, ``cqb`` and the ``cwire`` capacitors,
-which signoff refuses as ideal elements. The configuration's layout key stays empty until
-the schematic drops them.
+which signoff refuses as ideal elements, so ``layout/lvs_netlist.py`` writes the schematic
+for LVS without them.
+
+Extracted core too slow for the system benches
+----------------------------------------------
+
+Not fixed. With the drawn core named in ``signoff/rudlow.toml`` by its layout, so that every
+system bench simulates its C-only extraction, the canary sweep at tt had run 13.7
+CPU-minutes without ending, against its budget of 4 and about 5 on the schematic, and the
+loop took more time points. Side by side on the same machine, the first 300 us of the tt
+checkerboard run (power-up and both writes) took 2,623 accepted points and 10,612
+iterations with the extraction against 2,192 and 8,047 with the schematic, at the same step
+limit. A whole ss_cold run with the extraction and the step limit also halved took 11,747
+points and 1,358 CPU-seconds, on a machine running about eleven simulations on eight cores.
+The extraction puts about 9 fF on each storage node and couples the write lines to them,
+where the schematic estimates 0.15 fF. The system benches therefore still simulate the
+schematic core with its estimated wire loads, and the drawn core's own configuration holds
+the detector row on the extraction.
+
+Detector clock started late
+---------------------------
+
+The detector bench timed its resolve from the moment q crossed qb. At the 0.30 V code a
+canary of set 0 lies far under its failure voltage, so its q fell to ground within 0.2 us of
+the end of the write, while qb, held down with the collapsed cell supply, crossed it about
+4 us later (extracted core at ss_cold), and the bench read the resolve 4 us short. The flip
+is now taken where q falls through half the rail. On the first drawn core this reads 16.2 us
+where the crossing gave 11.9 us.
 
 The operating point took a third of each loop run
 -------------------------------------------------
@@ -368,14 +403,60 @@ analysed. With the step limit at 0.5 us the same deck parks at code 19 (previous
 Set outputs misread at the 0.30 V code at crossed corners
 ---------------------------------------------------------
 
-Not fixed. The detector bench, which holds the rail at the 0.30 V code, gave no value at seven
-of the nine crossed corners (``make crossed``, schematic), while it resolves in 9.3 us at
-ss_cold. At fs, 0 or 70 C, the set inverter's wide lvt pull-up, sized for speed at ss, 0 C,
-leaks more than its narrow pull-down drives, so ``sense`` rests at the rail (0.294 V with
-``senseb`` at 0.299 V) while every canary holds, and the shifter reads a failure. At sf, 0 C,
-the canary's sense pull-up cannot lift its output after the canary flips, so the nor never
-pulls ``senseb`` down (0.23 V) and the failure is missed. At ff, 70 C, ``sense`` rests at
-0.17 V while the set holds, and the shifter, whose loads carry about 0.2 nA, cannot pull its
-output down against its input pair's leakage. The set's output stage and the shifter need
-ratios that hold over the skews at the lowest codes, or the lowest codes must be kept out of
-the search at those corners.
+The detector bench, which holds the rail at the 0.30 V code, gave no value at seven of the
+nine crossed corners (``make crossed`` on the tree of commit be616c1, schematic), while it
+resolved at ss_cold. At fs, 0 or 70 C, the set inverter's wide lvt pull-up, sized for speed
+at ss, 0 C, leaked more than its narrow pull-down drove, so ``sense`` rested at the rail
+(0.294 V with ``senseb`` at 0.299 V) while every canary held, and the shifter read a
+failure. At sf, 0 C, the canary's sense pull-up could not lift its output after the canary
+flipped, so the nor never pulled ``senseb`` down (0.23 V) and the failure was missed. At ff,
+70 C, ``sense`` rested at 0.17 V while the set held, and the shifter, whose loads carry
+about 0.2 nA, could not pull its output down against its input pair's leakage.
+
+Operating points of single devices, 1 um wide with 0.30 V across them, show the spread that
+the set logic must span (scratch runs with the corners' model sections):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, 0.30 V
+     - ss, 0 C (nA)
+     - sf, 0 C (nA)
+     - tt, 27 C (nA)
+     - fs, 70 C (nA)
+   * - lvt nfet l=0.5, on
+     - 0.29
+     - 2.5
+     - 2.1
+     - 3.0
+   * - lvt nfet l=0.15, on
+     - 0.046
+     - 1.9
+     - 0.85
+     - 0.82
+   * - lvt pfet l=0.5, on
+     - 3.1
+     - 0.62
+     - 84
+     - 1420
+   * - lvt pfet l=0.5, no gate drive
+     - 0.0009
+     - 0.0004
+     - 0.12
+     - 43
+
+At fs, 70 C an lvt pfet with no gate drive leaks more than an lvt nfet of the same size
+carries fully on, so an lvt gate cannot hold its output low at 0.30 V there. Every set
+fails above 0.6 V at fs, so the rail never comes down to those codes. With the sizes of
+"Drawn canary core misses the detector limit" (sense pull-down at l=0.5, set inverter 3 um
+on both sides) the sense inverter holds its output low from 0.50 V at fs, 70 C and from
+0.40 V at fs, 0 C (operating points of the sense inverter), against 0.60 V with the earlier
+sizes. The crossed corners now hold the detector at the 0.50 V code at fs. The detector
+resolves at every crossing (``make crossed``, detector only, schematic): 0.11 and 0.12 us at
+the fast, hot ones, 0.02 to 0.03 us at fs, 0.52 us at sf, 70 C, 8.3 us at ss, 0 C with low
+resistors, and 13.5 and 13.7 us at sf, 0 C. Not fixed at sf, 0 C, where the
+two pull-up edges of the chain are slowest: this is over the 10 us that the specification
+allows at ss_cold, and a project row of ``benches/crossed.toml`` lists it. A canary there
+flips within 17 us of a step to 20 mV under its failure voltage (canary sweep at the crossed
+corners, schematic), so a failure still reaches the controller before its decision, 61 us
+after a code change.

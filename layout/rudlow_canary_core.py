@@ -7,22 +7,22 @@ import klayout.db as db
 CANARY_N = [
     ("write_inv_n", "nfet", 0.42, 0.15, "write_n", "write", "vss"),
     ("clear", "nfet", 0.42, 0.15, "sense", "write", "vss"),
-    ("sense_n", "nfet_lvt", 0.42, 0.15, "sense", "q", "vss"),
+    ("sense_n", "nfet_lvt", 0.42, 0.5, "sense", "q", "vss"),
     ("stress_n", "nfet", 0.42, 1.0, "q", "stress_n", "vss"),
     ("pd_q", "nfet", 0.64, 0.15, "q", "qb", "vss"),
     ("pg_q", "nfet", 0.42, 0.15, "vrail", "vss", "q"),
     ("pg_qb", "nfet", 0.42, 0.15, "vrail", "vss", "qb"),
     ("pd_qb", "nfet", 0.64, 0.15, "qb", "q", "vss"),
     ("write_qb", "nfet", 0.42, 0.15, "qb", "write", "vss"),
-    ("senseb_n", "nfet_lvt", 0.42, 0.15, "senseb", "qb", "vss"),
+    ("senseb_n", "nfet_lvt", 0.42, 0.5, "senseb", "qb", "vss"),
 ]
 CANARY_P = [
     ("header", "pfet", 2.0, 0.15, "cell", "vctrl", "vrail", "vrail"),
     ("bypass", "pfet", 0.42, 0.15, "cell", "write_n", "vrail", "vrail"),
     ("tie_vrail", "tie", 0, 0, "vrail", "", "", "vrail"),
     ("write_q", "pfet_lvt", 0.42, 0.35, "q", "write_n", "vrail", "vrail"),
-    ("sense_p", "pfet_lvt", 0.42, 0.5, "sense", "q", "vrail", "vrail"),
-    ("senseb_p", "pfet_lvt", 0.42, 0.5, "senseb", "qb", "vrail", "vrail"),
+    ("sense_p", "pfet_lvt", 1.26, 0.5, "sense", "q", "vrail", "vrail"),
+    ("senseb_p", "pfet_lvt", 1.26, 0.5, "senseb", "qb", "vrail", "vrail"),
     ("pu_q", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
     ("tap_cell", "ntap", 0, 0, "cell", "", "", "cell"),
     ("pu_qb", "pfet", 0.42, 0.15, "qb", "q", "cell", "cell"),
@@ -42,18 +42,18 @@ CANARY_SPREAD = ["write_q", "write_qb", "pd_q", "pd_qb", "pu_q", "pu_qb",
                  "sense_n", "sense_p", "senseb_n", "senseb_p"]
 
 SET_N = [
-    ("nor_n0", "nfet_lvt", 2.0, 0.5, "senseb", "failed0", "vss"),
-    ("nor_n1", "nfet_lvt", 2.0, 0.5, "senseb", "failed1", "vss"),
-    ("nor_n2", "nfet_lvt", 2.0, 0.5, "senseb", "failed2", "vss"),
-    ("nor_n3", "nfet_lvt", 2.0, 0.5, "senseb", "failed3", "vss"),
-    ("inv_n", "nfet_lvt", 0.42, 0.5, "sense", "senseb", "vss"),
+    ("nor_n0", "nfet_lvt", 3.0, 0.5, "senseb", "failed0", "vss"),
+    ("nor_n1", "nfet_lvt", 3.0, 0.5, "senseb", "failed1", "vss"),
+    ("nor_n2", "nfet_lvt", 3.0, 0.5, "senseb", "failed2", "vss"),
+    ("nor_n3", "nfet_lvt", 3.0, 0.5, "senseb", "failed3", "vss"),
+    ("inv_n", "nfet_lvt", 3.0, 0.5, "sense", "senseb", "vss"),
 ]
 SET_P = [
     ("nor_p0", "pfet_lvt", 0.42, 0.5, "stack0", "failed0", "vrail", "vrail"),
     ("nor_p1", "pfet_lvt", 0.42, 0.5, "stack1", "failed1", "stack0", "vrail"),
     ("nor_p2", "pfet_lvt", 0.42, 0.5, "stack2", "failed2", "stack1", "vrail"),
     ("nor_p3", "pfet_lvt", 0.42, 0.5, "senseb", "failed3", "stack2", "vrail"),
-    ("inv_p", "pfet_lvt", 1.5, 0.5, "sense", "senseb", "vrail", "vrail"),
+    ("inv_p", "pfet_lvt", 3.0, 0.5, "sense", "senseb", "vrail", "vrail"),
 ]
 SET_SPREAD = [device[0] for device in SET_N + SET_P]
 # empty names are spacers

@@ -20,8 +20,8 @@ xcas_a node_a vcas drain_a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12
 xcas_b node_b vcas drain_b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * inputs; l=0.5 gives five times the current of l=0.15 at 0.3 V for three times the gate charge
-xin_a drain_a in  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin_b drain_b inb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_a drain_a in  vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xin_b drain_b inb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * output, high when in is above inb
 xout_p out node_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
