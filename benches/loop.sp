@@ -188,8 +188,10 @@ set num_threads=1
 save v(vrail) v(window) v(done) v(precharge_n) v(bypass) i(vdd) i(vref) i(varray)
 stop when v(done) > 0.9
 
-* steps of at most 1 us, the Icarus image's tick, so that a rejected step never takes d_cosim's time back
-tran 0.1u 7m 0 1u uic
+* steps of at most half the Icarus image's 1 us tick, so that a rejected step never takes
+* d_cosim's time back. With 1 us steps a single step in mid-search carried half the array and
+* a canary set into their other state in some runs.
+tran 0.1u 7m 0 0.5u uic
 rusage all
 
 * the rail as each of the two writes starts, after the power-up ramp

@@ -375,30 +375,35 @@ every bit right in both patterns at tt and in the checkerboard at the other four
 Checkerboard read half wrong at ff_hot
 --------------------------------------
 
-Not fixed. With the supplies ramped after the bypass reaches the IP, the ff_hot checkerboard
-run parks at code 19 and reads 128 errors, half the array (CI run of commit 632dada). A
-scratch run of the same deck with the storage nodes of two columns saved shows both writes
-right, and then every cell of the even rows and canary set 4 changing state together in one
-41 ns step at 446.24 us, in mid-search at code 24 with the rail at 0.796 V, after steps of
-0.25 to 0.39 us in which nothing moved. Set 4 fails near 685 mV at ff_hot, so its flip at
-0.80 V is not the circuit's. This is the numerical jump of "Every cell flips at code 20 in
-the checkerboard run at tt", now with ``chgtol=1e-15``; the same deck with the earlier ramp
-passed ff_hot with every bit right, so the jump follows the run's step history, not a
-setting. Scratch runs of the same decks with the step limit at 0.5 us instead of 1 us read
-every bit right at ff_hot (code 19) and parked the tt checkerboard at code 19, in 899 and
-882 CPU-seconds on a machine running two simulations. The limit is not changed yet, because
-the whole CI has not been run with it and the mismatch runs at tt already take 1036 to 1090
-CPU-seconds of their 20 minutes.
+With the supplies ramped after the bypass reaches the IP, the ff_hot checkerboard run parked
+at code 19 and read 128 errors, half the array (CI run of commit 632dada). A scratch run of
+the same deck with the storage nodes of two columns saved showed both writes right, and then
+every cell of the even rows and canary set 4 changing state together in one 41 ns step at
+446.24 us, in mid-search at code 24 with the rail at 0.796 V, after steps of 0.25 to 0.39 us
+in which nothing moved. Set 4 fails near 685 mV at ff_hot, so its flip at 0.80 V is not the
+circuit's. This is the numerical jump of "Every cell flips at code 20 in the checkerboard run
+at tt", now with ``chgtol=1e-15``. It follows the run's step history rather than a setting.
+After the set logic was resized (commit 8333c33), the same deck with the 1 us step limit read
+every bit right at ff_hot, but the checkerboard of the second mismatch sample at tt parked at
+code 22 and read 128 errors (scratch runs of all fourteen loop cases, ``signoff sim``).
+
+The step limit is now 0.5 us. With it all fourteen loop cases read every bit right in
+scratch runs of the same tree, and the second sample's checkerboard parks at code 20. The
+shorter limit costs 3 to 4% more iterations (40,670 against 39,282 for the tt checkerboard).
+The jump itself is not removed: a short step in which Newton's method lands cells in their
+other state still passes the truncation check, because a storage node holds under a
+femtocoulomb, and only the loop's ``errors`` would show one.
 
 Checkerboard parks two codes high at tt
 ---------------------------------------
 
-Not fixed. With the same ramp the tt checkerboard parks at code 21 (720 mV), where the inverse
-and the earlier ramp park at 19, and reads every bit right. The group was seen failing at code
-20, 35 mV above set 4's failure voltage in the canary sweep. Whether a canary flips during the
-rail's undershoot after the step to code 20 (one-code settling takes 11 to 16 us, see
-"Entry and one-code settling miss their budgets") or in a numerical step has not been
-analysed. With the step limit at 0.5 us the same deck parks at code 19 (previous entry).
+With the ramp of "The operating point took a third of each loop run" the tt checkerboard
+parked at code 21 (720 mV) in the CI run of commit 632dada, where the inverse and the earlier
+ramp parked at 19, and read every bit right. The group was seen failing at code 20, 35 mV
+above set 4's failure voltage in the canary sweep. Whether a canary flipped during the rail's
+undershoot after the step to code 20 or in a numerical step was not analysed. Since the set
+logic was resized, the tt checkerboard parks at code 19 with either step limit, as the
+inverse does.
 
 Set outputs misread at the 0.30 V code at crossed corners
 ---------------------------------------------------------
@@ -452,7 +457,8 @@ fails above 0.6 V at fs, so the rail never comes down to those codes. With the s
 on both sides) the sense inverter holds its output low from 0.50 V at fs, 70 C and from
 0.40 V at fs, 0 C (operating points of the sense inverter), against 0.60 V with the earlier
 sizes. The crossed corners now hold the detector at the 0.50 V code at fs. The detector
-resolves at every crossing (``make crossed``, detector only, schematic): 0.11 and 0.12 us at
+resolves at every crossing (``make crossed`` on the tree of commit 8333c33, detector only,
+schematic): 0.11 and 0.12 us at
 the fast, hot ones, 0.02 to 0.03 us at fs, 0.52 us at sf, 70 C, 8.3 us at ss, 0 C with low
 resistors, and 13.5 and 13.7 us at sf, 0 C. Not fixed at sf, 0 C, where the
 two pull-up edges of the chain are slowest: this is over the 10 us that the specification

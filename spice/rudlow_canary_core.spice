@@ -27,10 +27,10 @@ xcap_n bias_n vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcap_p vdd bias_p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * sets: the four canaries' sense outputs meet in a nor that drives senseb, and an inverter
-* drives sense, all on vrail; wide lvt devices, because these stages charge the shifter inputs
-* from a 0.30 V rail within a few microseconds at ss, 0 C. The inverter's pull-down is as wide
-* as its pull-up, because at fs an lvt pfet with no gate drive leaks more than an lvt nfet of
-* the same size conducts at 0.30 V
+* drives sense, all on vrail. The devices are wide and lvt, because these stages charge the
+* shifter inputs from a 0.30 V rail within a few microseconds at ss, 0 C. The inverter's
+* pull-down is as wide as its pull-up, because at fs an lvt pfet with no gate drive leaks
+* more than an lvt nfet of the same size conducts at 0.30 V.
 
 * set 0
 xcanary0_0 vrail vctrl0 bias_n bias_p write failed0_0 held0_0 vdd vss rudlow_canary
