@@ -58,12 +58,16 @@ it. Status gives what was run at this point. Figures are from schematic simulati
      - serious
      - The shifter's regenerating drain kicks the storage node through Cgd.
      - q and qb load only a minimum inverter pair on the rail; cascoded shifter inputs.
-     - ``detector`` prints ``kick_mv``. ``kick_mv`` is 0.03 at ss_cold and 0 at tt (``signoff sim`` runs of the detector).
+     - ``detector`` prints ``kick_mv``. In the CI run of commit cfffccc ``kick_mv`` is 0 at
+       ss_cold, on the schematic and on the drawn core's extraction.
    * - R7
      - serious
      - Uncascoded lvt inputs at 0.30 V need 5 to 17 us at ss, 0 C.
      - Wide inputs, narrow cascodes, current-limited loads.
-     - ``detector`` row at ss_cold. ``resolve_us`` is 9.33 at ss_cold against a limit of 10, 0.88 at tt. Met, with little room.
+     - ``detector`` row at ss_cold, timed from q falling through half the rail. In the CI run
+       of commit cfffccc ``resolve_us`` is 8.30 on the schematic and 8.71 on the drawn core's
+       extraction, against a limit of 10. Met, after the set logic and the shifter inputs
+       were widened (design failures, "Drawn canary core misses the detector limit").
    * - R8
      - serious
      - Plain Miller compensation at ss_cold, code 0, needs 15.6 pF and settles in 12 us.
@@ -182,8 +186,11 @@ simulation. The controller's findings are closed in the RTL and its test. The re
        within the sets' failure range; a latched flip then parks at ``ceiling``.
      - Hold ``canary_write`` through entry and one more cycle; measure entry at every corner.
      - ``canary_write`` stays high from the edge at which the bypass opens until three edges
-       later. Controller test ``entry_write_held`` with a 600 mV undershoot (passes). The
-       entry's undershoot at every corner is not yet printed by any bench.
+       later. Controller test ``entry_write_held`` with a 600 mV undershoot (passes). The loop
+       prints ``entry_low_mv``, the lowest rail in the three cycles after the bypass opens. In
+       the CI run of commit cfffccc it is 733 mV at tt, 771 at ss_cold, 852 at ff_hot, 734 at
+       sf_hot and 827 at fs_hot, and 709 to 755 mV in the mismatch samples, above the 0.70 V
+       of the plan. Closed.
    * - N5
      - minor
      - The paced descent adds about 1.2 ms over two patterns, so the loop run exceeds its
@@ -216,10 +223,11 @@ plan now carries each fix.
        pattern a run; no operating point, the run starting from the array's ``.ic`` state
        with ramped supplies; bench limit of 30 minutes.
      - Each loop run prints ngspice's time points, iterations and CPU time (``rusage``).
-       In the CI run of commit 632dada with eight runs at once a run took 778 to 1071
-       CPU-seconds (8,901 to 12,174 accepted points), the mismatch runs 1036 to 1090, all
-       within the 20-minute limit and eight of the fourteen over the 15 minutes aimed at; the
-       whole CI run took 41 minutes. Open for the aim (``signoff/pending``).
+       In the CI run of commit cfffccc with eight runs at once a run took 948 to 1285
+       CPU-seconds (10,115 to 13,135 accepted points, 0.5 us step limit), ten of the fourteen
+       over the 20-minute limit, at about 29 ms an iteration against 23 ms in the CI run of
+       commit 632dada, where every run kept within it; the whole CI run took 51 minutes. Open
+       (``signoff/pending``).
    * - V2
      - blocking
      - The canaries do not track the tail: set 4 fails at 595 to 730 mV while the 32 kb
@@ -227,10 +235,12 @@ plan now carries each fix.
      - Stress per attacked device, 35 us flip budget, taps from a canary Monte Carlo,
        nominal rail 100 mV above the tail.
      - ``canary_sweep`` and ``margin`` at every corner (table "Set 4 against the tail"
-       below). Open (``signoff/pending``): a redesign with the stress per attacked device and
-       taps from a canary Monte Carlo gave set 4 33 to 108 mV above the tail at its 99.9%
-       bound in scratch runs, but resolves the detector in 24 us at ss_cold and needs a new
-       lookout table, so it is kept apart from this tree.
+       below). Open (``signoff/pending``). A redesign on the branch canary-tracking, with the
+       stress per attacked device, a p-stress drive per set, the sets read through a nand of
+       the held outputs and taps from a canary Monte Carlo, puts set 4's 99.9% bound 46 to
+       114 mV above the tail at the five corners and resolves the detector in 5.2 us at
+       ss_cold (schematic, ``signoff sim``). The loop has not been run with it and the drawn
+       core is not redrawn for it, so it is kept apart from this tree.
    * - V3
      - serious
      - Every search walked from code 31 at three cycles a code, and ``start_code`` only set
@@ -249,8 +259,8 @@ plan now carries each fix.
      - serious
      - Eight simulations at once filled the 24 GB machine and a butterfly run was killed.
      - 2.5 GB a run at most, saved nodes cut to what the figures need.
-     - In the CI run of commit 632dada every loop run peaked at 2449 to 2451 MB (ngspice's
-       own figure), within 2.5 GB, and every margin run at 719 MB (the bench's own figure,
+     - In the CI run of commit cfffccc every loop run peaked at 2449 MB (ngspice's own
+       figure), within 2.5 GB, and every margin run at 719 MB (the bench's own figure,
        set by its settle run; the butterflies run in decks of 50 cells).
    * - V6
      - serious
@@ -260,8 +270,8 @@ plan now carries each fix.
        (``.ic``, generated with the array), the supplies ramp up once the controller's
        bypass reaches the IP, and the first write waits one cycle after reset.
      - The loop prints ``write_rail_mv``, the lower of the rails at its two writes. In the CI
-       run of commit 632dada every pattern was written within 18 mV of vdd: 1799.4 mV at tt,
-       1619.2 and 1619.6 at the 1.62 V corners, 1962.9 and 1969.7 at the 1.98 V corners.
+       run of commit cfffccc every pattern was written within 18 mV of vdd: 1799.4 mV at tt,
+       1619.2 and 1619.6 at the 1.62 V corners, 1962.6 and 1969.6 at the 1.98 V corners.
        Closed.
    * - V7
      - minor
@@ -286,9 +296,7 @@ plan now carries each fix.
        until the next access.
      - A scratch run that expects a wrong bit in one column of the first row counted
        exactly one error, with every other bit of four rows read right. In the CI run of
-       commit 632dada nine of the ten nominal runs and all four mismatch runs read 0 errors;
-       the ff_hot checkerboard read 128 and is listed under ``retention`` in
-       ``signoff/pending``.
+       commit cfffccc all ten nominal runs and all four mismatch runs read 0 errors.
 
 Review of the changed plan
 --------------------------
@@ -341,7 +349,7 @@ The table follows review findings V2 and W3 at each corner, for the default thre
 (set 4). Set 4's failure voltage is from ``canary_sweep``, the tail and the margin from
 ``margin`` (two mismatch samples, whose settles park at their own codes), and the settled
 rail from the nominal ``loop`` runs (checkerboard / inverse), all in the CI run of commit
-632dada, on the schematic. The canary's own sigma has not been measured for this canary:
+cfffccc, on the schematic. The canary's own sigma has not been measured for this canary:
 the canary Monte Carlo deck belongs to the redesign that is not in this tree.
 
 .. list-table::
@@ -355,28 +363,28 @@ the canary Monte Carlo deck belongs to the redesign that is not in this tree.
    * - tt
      - 665
      - 384.8 / 393.0
-     - 720.1 / 680.2
-     - 285.7 / 316.1
+     - 680.2 / 680.2
+     - 285.6 / 316.1
    * - ss_cold
-     - 640
+     - 635
      - 345.5 / 350.2
      - 646.9 / 646.9
-     - 311.9 / 344.8
+     - 311.9 / 325.2
    * - ff_hot
-     - 685
+     - 690
      - 439.7 / 448.5
-     - 691.4 / 691.4
-     - 261.7 / 313.4
+     - 691.3 / 691.3
+     - 261.7 / 272.2
    * - sf_hot
      - 595
      - 248.0 / 256.7
      - 600.4 / 600.4
      - 362.8 / 373.0
    * - fs_hot
-     - 730
+     - 735
      - 598.9 / 607.8
-     - 736.1 / 736.1
-     - 167.2 / 157.7
+     - 736.0 / 736.0
+     - 167.2 / 157.6
 
 Every margin clears the 30 mV row, and every one is above the 100 mV aim, which V2 covers:
 the rail still parks 158 to 373 mV above the tail.

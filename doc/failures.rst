@@ -388,7 +388,8 @@ every bit right at ff_hot, but the checkerboard of the second mismatch sample at
 code 22 and read 128 errors (scratch runs of all fourteen loop cases, ``signoff sim``).
 
 The step limit is now 0.5 us. With it all fourteen loop cases read every bit right in
-scratch runs of the same tree, and the second sample's checkerboard parks at code 20. The
+scratch runs of the same tree and in the CI run of commit cfffccc, and the second sample's
+checkerboard parks at code 20. The
 shorter limit costs 3 to 4% more iterations (40,670 against 39,282 for the tt checkerboard).
 The jump itself is not removed: a short step in which Newton's method lands cells in their
 other state still passes the truncation check, because a storage node holds under a
@@ -466,3 +467,16 @@ allows at ss_cold, and a project row of ``benches/crossed.toml`` lists it. A can
 flips within 17 us of a step to 20 mV under its failure voltage (canary sweep at the crossed
 corners, schematic), so a failure still reaches the controller before its decision, 61 us
 after a code change.
+
+Loop runs slower in the CI of commit cfffccc
+--------------------------------------------
+
+Not fixed. In the CI run of commit cfffccc the loop runs took 948 to 1285 CPU-seconds, ten of
+them over their 20 minutes, and the whole run took 51 minutes against its 45. The runs took
+38,278 to 50,204 iterations, at most 15% more than the same cases in the CI run of commit
+632dada (the 0.5 us step limit adds 3 to 4%, and the tt checkerboard now searches two codes
+further), but each iteration cost about 29 ms against 23 ms then, with the same eight
+simulations at once on the same kind of machine. Earlier in the same session, seven loop
+runs at once took 21 ms an iteration. The machine's speed under load therefore sets the CI
+time as much as the deck does, and the loop needs a margin on its budget that it does not
+have yet.

@@ -33,51 +33,55 @@ device hold the rail on a MIM decoupler. The IP runs from 1.8 V (1.62 to 1.98 V,
 
 All figures are from schematic simulation, except the drawn core's detector figure, which
 is from its extracted layout (C only). They come from the `.ci/run` on a clean clone of commit
-632dada ("Open items and design failures ...") (its `spec/table.md`, and the run logs for the
-figures that the table does not hold). Both configurations ended in `SIGNOFF OPEN`, with every
-failing row on the open list, and the whole run took 41 minutes on eight cores. The canary
-core is drawn and passes DRC, LVS and extraction in its own configuration; the system benches
-still simulate its schematic.
+cfffccc ("Loop steps limited to 0.5 us ...") (its `spec/table.md`, and the run logs for the
+figures that the table does not hold). `signoff/rudlow.toml` ended in `SIGNOFF OPEN`, with
+every failing row on the open list, and `signoff/rudlow_canary_core.toml` in `SIGNOFF PASS`.
+The whole run took 51 minutes on eight cores, over its 45 (listed in `signoff/pending`). The
+canary core is drawn and passes DRC, LVS, extraction and its detector row in its own
+configuration; the system benches still simulate its schematic.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Whole loop settles one step above the threshold set, typical (`function_typical`) | settled = 1 | 1 in both patterns | met |
 | Same, every corner (`function`) | settled = 1 | 1 in all ten runs | met |
-| Checkerboard and inverse held 20 us, read at 1.8 V (`retention`) | 0 errors | 0 in nine runs; 128 in the ff_hot checkerboard | open |
+| Checkerboard and inverse held 20 us, read at 1.8 V (`retention`) | 0 errors | 0 in all ten runs | met |
 | Retention with mismatch, two samples at tt (`retention_mismatch`) | 0 errors | 0 in all four runs | met |
 | Settled rail above the 32 kb tail (`margin`) | at least 30 mV | 158 to 373 mV | met |
 | Regulator phase margin, 0 and 70 C (`stability`) | at least 45 deg | 66.3 deg worst (tt, 0 C) | met |
 | Self-biased references after a 10 us ramp (`startup`) | at most 20 us | 0.23 us worst (ss_cold) | met |
-| Detector resolves a canary at the 0.30 V code, ss_cold (`detector`) | at most 10 us | 9.33 us | met |
-| Standby current, tt (`standby_current`) | at most 6 uA | 3.09 and 2.98 uA | met |
+| Detector resolves a canary at the 0.30 V code, ss_cold (`detector`) | at most 10 us | 8.30 us | met |
+| Standby current, tt (`standby_current`) | at most 6 uA | 2.99 uA in both patterns | met |
 | Model and transistors on the same code (`model_agreement`) | 0 | no model yet | open |
 | Logic bench, reset test, OpenROAD flow | 0 / 0 / 0, slack at least 0 | not built yet | open |
-| Detector on the drawn core (`rudlow_canary_core`) | at most 10 us | 11.88 us on the extracted core | open |
-| Settled rail at tt, highest settled rail (stretch) | at most 920 mV | 680 to 720 mV at tt, 736 mV highest (fs_hot) | met |
-| Canary linearity (`linearity`, stretch) | at most 10 mV | 9.3 mV at ss_cold, 13.8 at tt, 20 to 29 at the hot corners | unmet |
+| Detector on the drawn core (`rudlow_canary_core`) | at most 10 us | 8.71 us on the extracted core | met |
+| Settled rail at tt, highest settled rail (stretch) | at most 920 mV | 680 mV at tt, 736 mV highest (fs_hot) | met |
+| Canary linearity (`linearity`, stretch) | at most 10 mV | 11.3 mV at ss_cold, 13.8 at tt, 21 to 28 at the hot corners | unmet |
 
-The loop at each corner, one run per pattern (checkerboard / inverse):
+The detector is timed from the moment the canary's q falls through half the rail (design
+failures, "Detector clock started late"). The loop at each corner, one run per pattern
+(checkerboard / inverse):
 
-| Corner | Code | Rail (mV) | Read errors | Standby current (uA) | CPU time (s) |
-|---|---|---|---|---|---|
-| tt | 21 / 19 | 720.1 / 680.2 | 0 / 0 | 3.09 / 2.98 | 826 / 894 |
-| ss_cold | 18 / 18 | 646.9 | 0 / 0 | 2.48 | 891 / 885 |
-| ff_hot | 19 / 19 | 691.4 | 128 / 0 | 7.47 / 7.48 | 1071 / 932 |
-| sf_hot | 15 / 15 | 600.4 | 0 / 0 | 2.74 | 931 / 927 |
-| fs_hot | 22 / 22 | 736.1 | 0 / 0 | 10.47 | 829 / 778 |
+| Corner | Code | Rail (mV) | Read errors | Standby current (uA) | Lowest rail at entry (mV) | CPU time (s) |
+|---|---|---|---|---|---|---|
+| tt | 19 / 19 | 680.2 | 0 / 0 | 2.99 | 733.0 | 1177 / 1201 |
+| ss_cold | 18 / 18 | 646.9 | 0 / 0 | 2.47 | 771.3 | 1181 / 1241 |
+| ff_hot | 19 / 19 | 691.3 | 0 / 0 | 8.19 | 852.2 | 1222 / 1225 |
+| sf_hot | 15 / 15 | 600.4 | 0 / 0 | 2.76 | 733.9 | 1285 / 1261 |
+| fs_hot | 22 / 22 | 736.0 | 0 / 0 | 11.96 | 826.9 | 979 / 948 |
 
 The two mismatch samples at tt park at codes 18 and 20 in both patterns and read every bit
-right (1036 to 1090 CPU-seconds a run). A loop run holds 2.45 GB. Half of the ff_hot
-checkerboard changes state in one time step in mid-search, a numerical jump of the simulator
-rather than a circuit failure, and the tt checkerboard parks two codes above the inverse
-(design failures, "Checkerboard read half wrong at ff_hot" and "Checkerboard parks two codes
-high at tt").
+right (1238 to 1279 CPU-seconds a run). A loop run holds 2.45 GB. The loop's time steps are
+limited to 0.5 us, because with 1 us a single step in mid-search flipped half the array in
+one mismatch sample (design failures, "Checkerboard read half wrong at ff_hot"). Ten of the
+fourteen runs took more than their 20 CPU-minutes, because each iteration cost about a
+quarter more than in the previous CI run (design failures, "Loop runs slower in the CI of
+commit cfffccc").
 
 The margin bench (two mismatch samples a corner) gives the 32 kb tail at 385 and 393 mV at tt,
 345 and 350 at ss_cold, 440 and 448 at ff_hot, 248 and 257 at sf_hot and 599 and 608 at
 fs_hot, with the settled rail 158 to 373 mV above it. The canaries do not yet track the tail,
 which is the next work. At tt the eight canary sets fail at 525, 555, 590, 625, 665, 705, 745
-and 785 mV of rail, and set 4 at 595 to 730 mV over the corners (`canary_sweep` in the same
+and 785 mV of rail, and set 4 at 595 to 735 mV over the corners (`canary_sweep` in the same
 run).
 
 ## Use
