@@ -94,8 +94,8 @@ it. Status gives what was run at this point. Figures are from schematic simulati
      - A 20 us hold cannot show a rail under the tail at tt and ss.
      - The margin row carries the static guarantee, and the datasheet will say what each
        row shows.
-     - ``margin`` row at every corner. Open while the margin row is open; the datasheet is
-       not written yet.
+     - ``margin`` row at every corner, met in the CI run of commit cfffccc (158 to 373 mV).
+       The datasheet is not written yet.
    * - S1
      - serious
      - With start code 0 the walk drops one code a cycle and reacts three codes late, 30 mV
