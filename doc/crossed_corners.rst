@@ -8,9 +8,9 @@ skewed against the transistors. The corners are in ``benches/crossed.toml`` and 
 crossed`` runs them (``stability``, ``startup``, ``detector`` and ``canary_sweep``); CI does
 not. The figures below are from schematic simulation. The phase margin, start-up and canary
 columns are from that run on the tree of commit be616c1. The detector column is from a later
-run of the detector alone on the tree of commit 8333c33, after the set logic was resized (design failures, "Set outputs
-misread at the 0.30 V code at crossed corners"), which holds the rail at the 0.30 V code and
-at the 0.50 V code at the fs crossings. The stability bench sets its own temperatures (0 and
+run of the detector alone on the tree of commit 8333c33, after the set logic was resized
+(design failures, "Set outputs misread at the 0.30 V code at crossed corners"), which holds
+the rail at the 0.30 V code and at the 0.50 V code at the fs crossings. The stability bench sets its own temperatures (0 and
 70 C) at each corner, so its figures for two corners that differ only in temperature are the
 same.
 

@@ -303,8 +303,8 @@ threshold, and the nor, the set inverter and the shifter took about 4, 2.5 and 3
 sense pull-up is now 1.26 um wide and its pull-down has l=0.5, which carries six times the
 current of l=0.15 at 0.30 V, ss, 0 C. The nor's pull-downs are 3 um, the set inverter 3 um
 on both sides, and the shifter's inputs 6 um. The drawn core (26,598 um2, DRC and LVS
-clean) now resolves in 8.7 us with the clock started as the next section describes (signoff
-run of the core's configuration), where the first drawn core gives 16.2 us.
+clean) now resolves in 8.71 us with the clock started as the next section describes (CI run
+of commit cfffccc, core's configuration), where the first drawn core gives 16.2 us.
 
 The canary's flip time follows the routing. With three track orders in the canary's channel,
 canary 0 of set 0 flipped 8.9, 24 and 88 us after the write ended, against 3.6 us on the
@@ -339,7 +339,8 @@ Detector clock started late
 The detector bench timed its resolve from the moment q crossed qb. At the 0.30 V code a
 canary of set 0 lies far under its failure voltage, so its q fell to ground within 0.2 us of
 the end of the write, while qb, held down with the collapsed cell supply, crossed it about
-4 us later (extracted core at ss_cold), and the bench read the resolve 4 us short. The flip
+4 us later (scratch run of the extracted deck at ss_cold), and the bench read the resolve
+4 us short. The flip
 is now taken where q falls through half the rail. On the first drawn core this reads 16.2 us
 where the crossing gave 11.9 us.
 
@@ -389,8 +390,8 @@ code 22 and read 128 errors (scratch runs of all fourteen loop cases, ``signoff 
 
 The step limit is now 0.5 us. With it all fourteen loop cases read every bit right in
 scratch runs of the same tree and in the CI run of commit cfffccc, and the second sample's
-checkerboard parks at code 20. The
-shorter limit costs 3 to 4% more iterations (40,670 against 39,282 for the tt checkerboard).
+checkerboard parks at code 20. The shorter limit costs 3 to 4% more iterations (40,670
+against 39,282 for the tt checkerboard).
 The jump itself is not removed: a short step in which Newton's method lands cells in their
 other state still passes the truncation check, because a storage node holds under a
 femtocoulomb, and only the loop's ``errors`` would show one.
@@ -459,11 +460,10 @@ on both sides) the sense inverter holds its output low from 0.50 V at fs, 70 C a
 0.40 V at fs, 0 C (operating points of the sense inverter), against 0.60 V with the earlier
 sizes. The crossed corners now hold the detector at the 0.50 V code at fs. The detector
 resolves at every crossing (``make crossed`` on the tree of commit 8333c33, detector only,
-schematic): 0.11 and 0.12 us at
-the fast, hot ones, 0.02 to 0.03 us at fs, 0.52 us at sf, 70 C, 8.3 us at ss, 0 C with low
-resistors, and 13.5 and 13.7 us at sf, 0 C. Not fixed at sf, 0 C, where the
-two pull-up edges of the chain are slowest: this is over the 10 us that the specification
-allows at ss_cold, and a project row of ``benches/crossed.toml`` lists it. A canary there
+schematic): 0.11 and 0.12 us at the fast, hot ones, 0.02 to 0.03 us at fs, 0.52 us at sf,
+70 C, 8.3 us at ss, 0 C with low resistors, and 13.5 and 13.7 us at sf, 0 C. Not fixed at
+sf, 0 C, where the two pull-up edges of the chain are slowest: this is over the 10 us that
+the specification allows at ss_cold, and a project row of ``benches/crossed.toml`` lists it. A canary there
 flips within 17 us of a step to 20 mV under its failure voltage (canary sweep at the crossed
 corners, schematic), so a failure still reaches the controller before its decision, 61 us
 after a code change.
@@ -476,7 +476,7 @@ them over their 20 minutes, and the whole run took 51 minutes against its 45. Th
 38,278 to 50,204 iterations, at most 15% more than the same cases in the CI run of commit
 632dada (the 0.5 us step limit adds 3 to 4%, and the tt checkerboard now searches two codes
 further), but each iteration cost about 29 ms against 23 ms then, with the same eight
-simulations at once on the same kind of machine. Earlier in the same session, seven loop
-runs at once took 21 ms an iteration. The machine's speed under load therefore sets the CI
+simulations at once on the same kind of machine. A scratch batch of the same decks with the
+1 us limit, seven loop runs at once, took 21 ms an iteration. The machine's speed under load therefore sets the CI
 time as much as the deck does, and the loop needs a margin on its budget that it does not
 have yet.
