@@ -122,9 +122,11 @@ module rudlow_ctrl (
           end
         end
 
-        // discharge to code 31, with the canaries written one cycle beyond it
+        // discharge to code 31, with the canaries written to the fourth edge
+        // At ss_cold the rail is still falling 13 us after the third edge, and a set released
+        // into that undershoot can read failed.
         ENTRY:
-          if (count != 3'd2) begin
+          if (count != 3'd3) begin
             count <= count + 3'd1;
           end else begin
             canary_write <= 1'b0;

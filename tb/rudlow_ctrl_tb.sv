@@ -7,6 +7,7 @@ module rudlow_ctrl_tb;
   localparam realtime RAIL_TAU = 4000.0;
   localparam int NEVER = -1;
   localparam int TRACE_LENGTH = 1024;
+  localparam int RELEASE_EDGE = 4;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -164,8 +165,8 @@ module rudlow_ctrl_tb;
         trace_write[trace_length] = canary_write;
         trace_length++;
       end
-      if (!bypass && cycle - entry_cycle <= 3)
-        check(code == 5'd31 && canary_write == (cycle - entry_cycle <= 2),
+      if (!bypass && cycle - entry_cycle <= RELEASE_EDGE)
+        check(code == 5'd31 && canary_write == (cycle - entry_cycle < RELEASE_EDGE),
               $sformatf("entry edge %0d: code %0d write %b", cycle - entry_cycle, code,
                         canary_write));
       if (!bypass && !previous_bypass) begin
@@ -176,7 +177,7 @@ module rudlow_ctrl_tb;
         end
         check(int'(code) + 1 >= int'(previous_code),
               $sformatf("step %0d to %0d", previous_code, code));
-        check(!(canary_write && previous_write && cycle - entry_cycle > 2),
+        check(!(canary_write && previous_write && cycle - entry_cycle >= RELEASE_EDGE),
               "canary_write high for more than one cycle");
         check(settled || !previous_settled, "settled fell while asleep");
       end
@@ -292,8 +293,9 @@ module rudlow_ctrl_tb;
     flipped    = '0;
     lagging    = '0;
     glitch     = '0;
-    undershoot = 0.0;
-    rail       = 1800.0;
+    undershoot      = 0.0;
+    undershoot_time = 45000.0;
+    rail            = 1800.0;
     for (int set = 0; set < 8; set++) progress[set] = 0.0;
   endtask
 
@@ -358,7 +360,7 @@ module rudlow_ctrl_tb;
     for (int wait_cycles = 0; wait_cycles < limit; wait_cycles++) begin
       @(posedge clk);
       #2;
-      if (canary_write && !bypass && cycle - entry_cycle > 3) begin
+      if (canary_write && !bypass && cycle - entry_cycle > RELEASE_EDGE) begin
         done = 1'b1;
         break;
       end
@@ -430,9 +432,9 @@ module rudlow_ctrl_tb;
     int stop;
     int last_event;
     int change;
-    stop = 4;
+    stop = RELEASE_EDGE + 1;
     while (stop < trace_length && trace_code[stop] == trace_code[stop - 1] - 1) stop++;
-    walk_steps = stop - 4;
+    walk_steps = stop - RELEASE_EDGE - 1;
     walk_end   = trace_code[stop - 1];
     change = stop;
     while (change < trace_length && trace_code[change] == walk_end) change++;
@@ -563,11 +565,14 @@ module rudlow_ctrl_tb;
     set_ladder(12, 4);
     power_up(4, 16, 2000.0, 0.0);
     enter_sleep(0, entry);
-    hold_cycles(3);
-    check(!canary_write && code == 5'd31, "write not released at the third edge");
+    hold_cycles(RELEASE_EDGE - 1);
+    check(canary_write && code == 5'd31, "write released early");
     hold_cycles(1);
-    check(code == 5'd30, "no walk step at the fourth edge");
-    end_case("bypass at the third edge, write released 3 edges later, walk from the fourth");
+    check(!canary_write && code == 5'd31, "write not released at the release edge");
+    hold_cycles(1);
+    check(code == 5'd30, "no walk step after the release");
+    end_case($sformatf("bypass at the third edge, write released %0d edges later, then the walk",
+                       RELEASE_EDGE));
 
     // parked code against failing code, flips well inside the sample point
     slow_codes = '{3, 9, 12, 18, 25, 30};
@@ -677,14 +682,41 @@ module rudlow_ctrl_tb;
     power_up(4, 0, 0.0, 0.0);
     undershoot = 600.0;
     enter_sleep(0, entry);
-    repeat (3) begin
+    repeat (RELEASE_EDGE) begin
       check(canary_write && code == 5'd31, $sformatf("write low %0d edges into the entry", cycle - entry));
       hold_cycles(1);
     end
     check(rail_low < 665.0, $sformatf("rail down to %0.0f mV only", rail_low));
-    check(!canary_write && code == 5'd31, "write not released at the third edge");
+    check(!canary_write && code == 5'd31, "write not released at the release edge");
     check_search(4, 0, summary);
     end_case({"undershoot to 600 mV for 45 us: ", summary});
+
+    // undershoot still falling at the third edge
+    // The rail stays at 650 mV until 25 us after the third edge and then recovers with the
+    // plant's 4 us constant. Sets 4, 6 and 7 released at the third edge would flip in it, so
+    // the walk and the park must match those of the same plant without the undershoot.
+    begin_case("undershoot_after_release");
+    set_levels(525, 555, 590, 625, 665, 705, 745, 785);
+    power_up(4, 0, 0.0, 0.0);
+    enter_sleep(0, entry);
+    check_search(4, 0, summary);
+    analyse_trace(walk_end, walk_steps, returned);
+    parked = code;
+    chosen = walk_end;
+    earlier_rewrites = rewrites;
+    power_up(4, 0, 0.0, 0.0);
+    undershoot = 650.0;
+    undershoot_time = 3.0 * PERIOD + 25000.0;
+    enter_sleep(0, entry);
+    check_search(4, 0, summary);
+    analyse_trace(walk_end, walk_steps, returned);
+    check(rail_low < 652.0, $sformatf("rail down to %0.0f mV only", rail_low));
+    check(walk_end == chosen && !returned && returns == 0,
+          $sformatf("walk to %0d, %0d without the undershoot, returned %b", walk_end, chosen, returned));
+    check(code == parked && rewrites == earlier_rewrites,
+          $sformatf("code %0d with %0d rewrites, %0d with %0d without the undershoot", code, rewrites,
+                    parked, earlier_rewrites));
+    end_case($sformatf("650 mV to 25 us after the third edge: %s", summary));
 
     // return to 31 after a walk past the failure
     begin_case("rewrite_on_return");
@@ -885,7 +917,7 @@ module rudlow_ctrl_tb;
     power_up(4, 0, 20000.0, 0.0);
     enter_sleep(0, entry);
     check_search(4, 0, summary);
-    check(settle_cycle - entry == 36, $sformatf("settled %0d edges after entry", settle_cycle - entry));
+    check(settle_cycle - entry == 33 + RELEASE_EDGE, $sformatf("settled %0d edges after entry", settle_cycle - entry));
     end_case($sformatf("settled at code %0d, %0d edges after sleep", settle_code, settle_cycle - entry + 3));
 
     // wake
@@ -899,7 +931,7 @@ module rudlow_ctrl_tb;
     set_ladder(12, 4);
     power_up(4, 16, 2000.0, 0.0);
     enter_sleep(0, entry);
-    hold_cycles(20);
+    hold_cycles(17 + RELEASE_EDGE);
     #1000 wake_and_check(0, woken_code);
     analyse_trace(walk_end, walk_steps, returned);
     check(woken_code < walk_end, $sformatf("woke at %0d, walk ended at %0d", woken_code, walk_end));
@@ -912,7 +944,7 @@ module rudlow_ctrl_tb;
     set_ladder(12, 4);
     power_up(4, 0, 2000.0, 0.0);
     enter_sleep(0, entry);
-    hold_cycles(5);
+    hold_cycles(2 + RELEASE_EDGE);
     #1000 wake_and_check(0, woken_code);
     check(woken_code > 18 && woken_code < 30, $sformatf("woke at %0d", woken_code));
     hold_cycles(3);
