@@ -13,7 +13,6 @@
 * step carry every idle cell of the array into its other state; chgtol at that charge keeps
 * such steps out, and a tighter one only shortens the steps on every access edge
 .options klu chgtol=1e-15
-.param cycle=30.517578u
 
 * supplies and reference, ramped up once the bypass is on
 * the run starts from the array's .ic state instead of an operating point, which with the
@@ -73,19 +72,14 @@ xword13 wl_in13 wl13 vdd_test vss rudlow_wordline
 xword14 wl_in14 wl14 vdd_test vss rudlow_wordline
 xword15 wl_in15 wl15 vdd_test vss rudlow_wordline
 
-* sleep clock, 5 ns edges through 1 kOhm
-vclock clock_source 0 pulse(0 {vdd} {cycle/2} 5n 5n {cycle/2-5n} {cycle})
-rclock clock_source clock 1k
-cclock clock 0 5f
-
-* controller RTL and the test sequencer in one Icarus image
+* controller RTL, its sleep clock and the test sequencer in one Icarus image
 * pattern 0 is the checkerboard, 1 its inverse
 vpattern pattern_level 0 {pattern*vdd}
 
-ain [clock pattern_level fail7 fail6 fail5 fail4 fail3 fail2 fail1 fail0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0]
-+ [clock_d pattern_d fail_d7 fail_d6 fail_d5 fail_d4 fail_d3 fail_d2 fail_d1 fail_d0 dout_d15 dout_d14 dout_d13 dout_d12 dout_d11 dout_d10 dout_d9 dout_d8 dout_d7 dout_d6 dout_d5 dout_d4 dout_d3 dout_d2 dout_d1 dout_d0] to_logic
-alogic [clock_d pattern_d fail_d7 fail_d6 fail_d5 fail_d4 fail_d3 fail_d2 fail_d1 fail_d0 dout_d15 dout_d14 dout_d13 dout_d12 dout_d11 dout_d10 dout_d9 dout_d8 dout_d7 dout_d6 dout_d5 dout_d4 dout_d3 dout_d2 dout_d1 dout_d0]
-+ [code_d4 code_d3 code_d2 code_d1 code_d0 bypass_d write_d strobe_d read_mode_d window_d done_d
+ain [pattern_level fail7 fail6 fail5 fail4 fail3 fail2 fail1 fail0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0]
++ [pattern_d fail_d7 fail_d6 fail_d5 fail_d4 fail_d3 fail_d2 fail_d1 fail_d0 dout_d15 dout_d14 dout_d13 dout_d12 dout_d11 dout_d10 dout_d9 dout_d8 dout_d7 dout_d6 dout_d5 dout_d4 dout_d3 dout_d2 dout_d1 dout_d0] to_logic
+alogic [pattern_d fail_d7 fail_d6 fail_d5 fail_d4 fail_d3 fail_d2 fail_d1 fail_d0 dout_d15 dout_d14 dout_d13 dout_d12 dout_d11 dout_d10 dout_d9 dout_d8 dout_d7 dout_d6 dout_d5 dout_d4 dout_d3 dout_d2 dout_d1 dout_d0]
++ [code_d4 code_d3 code_d2 code_d1 code_d0 bypass_d write_d strobe_d read_mode_d window_d done_d decided_d
 + data_odd_d data_even_d wl_d15 wl_d14 wl_d13 wl_d12 wl_d11 wl_d10 wl_d9 wl_d8 wl_d7 wl_d6 wl_d5 wl_d4 wl_d3 wl_d2 wl_d1 wl_d0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tb/loop_cosim.vvp"]
 
@@ -141,9 +135,9 @@ asense read_mode_d strobe_20 NULL access_start sense_enable_d sense_enable_n_d s
 .model gate_and d_and(rise_delay=1p fall_delay=1p)
 .model gate_or d_or(rise_delay=1p fall_delay=1p)
 
-aout [code_d4 code_d3 code_d2 code_d1 code_d0 bypass_d write_d precharge_d write_enable_d sense_enable_d window_d done_d
+aout [code_d4 code_d3 code_d2 code_d1 code_d0 bypass_d write_d precharge_d write_enable_d sense_enable_d window_d done_d decided_d
 + data_odd_d data_even_d wl_g15 wl_g14 wl_g13 wl_g12 wl_g11 wl_g10 wl_g9 wl_g8 wl_g7 wl_g6 wl_g5 wl_g4 wl_g3 wl_g2 wl_g1 wl_g0]
-+ [code_drive4 code_drive3 code_drive2 code_drive1 code_drive0 bypass_drive write_drive precharge_drive write_enable_drive sense_enable_drive window done
++ [code_drive4 code_drive3 code_drive2 code_drive1 code_drive0 bypass_drive write_drive precharge_drive write_enable_drive sense_enable_drive window done decided
 + data_odd_drive data_even_drive wl_drive15 wl_drive14 wl_drive13 wl_drive12 wl_drive11 wl_drive10 wl_drive9 wl_drive8 wl_drive7 wl_drive6 wl_drive5 wl_drive4 wl_drive3 wl_drive2 wl_drive1 wl_drive0] to_analog
 
 * controller outputs into the IP
@@ -161,6 +155,7 @@ rwrite_enable write_enable_drive write_enable 1k
 rsense_enable sense_enable_drive sense_enable 1k
 rwindow window 0 1meg
 rdone done 0 1meg
+rdecided decided 0 1meg
 rdata_even data_even_drive data_even 1k
 rdata_odd data_odd_drive data_odd 1k
 rwl0 wl_drive0 wl_in0 1k
@@ -185,7 +180,7 @@ rwl15 wl_drive15 wl_in15 1k
 
 .control
 set num_threads=1
-save v(vrail) v(window) v(done) v(precharge_n) v(bypass) i(vdd) i(vref) i(varray)
+save v(vrail) v(window) v(done) v(precharge_n) v(bypass) v(canary_write) v(code0) v(decided) i(vdd) i(vref) i(varray)
 stop when v(done) > 0.9
 
 * steps of at most half the Icarus image's 1 us tick, so that a rejected step never takes
@@ -194,25 +189,70 @@ stop when v(done) > 0.9
 tran 0.1u 7m 0 0.5u uic
 rusage all
 
+* a failed measurement keeps the value it had, so each starts from one that no measurement gives
+let unmeasured = 1e30
+let write_rail_even = unmeasured
+let write_rail_odd = unmeasured
+let entry_start = unmeasured
+let release = unmeasured
+let walk_start = unmeasured
+let decision = unmeasured
+let entry_low = unmeasured
+let release_rail = unmeasured
+let release_low = unmeasured
+let release_dip = unmeasured
+let window_open = unmeasured
+let window_close = unmeasured
+let rail = unmeasured
+let supply = unmeasured
+let reference = unmeasured
+let array = unmeasured
+
 * the rail as each of the two writes starts, after the power-up ramp
 meas tran write_rail_even find v(vrail) when v(precharge_n)=0.9 rise=1 td=10u
 meas tran write_rail_odd find v(vrail) when v(precharge_n)=0.9 rise=2 td=10u
-* the lowest rail in the three cycles after the bypass opens at entry
+
+* entry: the bypass opens, the canaries are released, the code leaves 31 and the first paced
+* decision is taken. Between the last two the walk takes the rail down to the lookout's failure,
+* so the undershoot that a release must wait for is the low before the code moves.
 meas tran entry_start when v(bypass)=0.9 fall=1 td=10u
-let entry_end = entry_start + 91.55e-6
-meas tran entry_low min v(vrail) from=$&entry_start to=$&entry_end
+meas tran release when v(canary_write)=0.9 fall=1 td=$&entry_start
+meas tran walk_start when v(code0)=0.9 fall=1 td=$&release
+meas tran decision when v(decided)=0.9 rise=1 td=$&release
+meas tran entry_low min v(vrail) from=$&entry_start to=$&release
+meas tran release_rail find v(vrail) at=$&release
+meas tran release_dip min v(vrail) from=$&release to=$&walk_start
+meas tran release_low min v(vrail) from=$&release to=$&decision
+
+* the hold
 meas tran window_open when v(window)=0.9 rise=1
 meas tran window_close when v(window)=0.9 fall=1
 meas tran rail avg v(vrail) from=$&window_open to=$&window_close
 meas tran supply avg i(vdd) from=$&window_open to=$&window_close
 meas tran reference avg i(vref) from=$&window_open to=$&window_close
 meas tran array avg i(varray) from=$&window_open to=$&window_close
+
+let missing = 0
+foreach name write_rail_even write_rail_odd entry_start release walk_start decision entry_low release_rail release_dip release_low window_open window_close rail supply reference array
+  if $name >= 1e29
+    echo "error: measurement $name failed"
+    let missing = missing + 1
+  end
+end
+if missing > 0
+  quit 1
+end
+
 let rail_mv = rail*1000
 let istandby_ua = (-supply - reference - array)*1e6
 let iarray_ua = array*1e6
 let write_rail_mv = (write_rail_even lt write_rail_odd ? write_rail_even : write_rail_odd)*1000
 let entry_low_mv = entry_low*1000
-print rail_mv istandby_ua iarray_ua write_rail_mv entry_low_mv
+let release_us = release*1e6
+let release_rail_mv = release_rail*1000
+let release_dip_mv = release_dip*1000
+let release_low_mv = release_low*1000
+print rail_mv istandby_ua iarray_ua write_rail_mv entry_low_mv release_us release_rail_mv release_dip_mv release_low_mv
 .endc
 
 .end

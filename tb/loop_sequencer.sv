@@ -11,7 +11,7 @@ module loop_sequencer (
   input      [4:0]  code,
   input      [7:0]  fail,
   input      [15:0] dout,
-  output reg        rst_n = 1'b0,
+  output reg        rst_n = 1'bx,
   output reg        sleep = 1'b0,
   output reg        strobe = 1'b0,
   output reg        read_mode = 1'b0,
@@ -127,7 +127,10 @@ module loop_sequencer (
 
   // the bypass brings the rail from its operating point to vdd before the first write, and
   // a pattern input that is not a clean level leaves the run without figures
+  // Reset is asserted after every process has started, so that the controller's flops see its
+  // edge and are not left to run from unknown values.
   initial begin
+    #0 rst_n = 1'b0;
     #(CYCLE / 4) rst_n = 1'b1;
     #(CYCLE);
     if (pattern === 1'b0 || pattern === 1'b1) run_pattern(pattern);
