@@ -480,3 +480,23 @@ simulations at once on the same kind of machine. A scratch batch of the same dec
 1 us limit, seven loop runs at once, took 21 ms an iteration. The machine's speed under load therefore sets the CI
 time as much as the deck does, and the loop needs a margin on its budget that it does not
 have yet.
+
+Start-up judged on node voltages
+--------------------------------
+
+The start-up bench loaded the references with an nfet that no block presents and with gate
+areas up to five times off, and it judged node voltages within 5%, which on ``pbias``
+admits a factor of about five in weak-inversion current. It now loads the references with
+the eight shifters and the OTA, reads each stage's supply current through a 0 V source, and
+judges the reference's own branches and the OTA's within 5% of their final values. With
+that, the references settle 1.6 to 6.0 us after the ramp at the five corners (``signoff
+sim`` of ``startup``, schematic), against 0.23 us on node voltages.
+
+The same runs show a fault that the old bench could not see. A shifter's supply current
+settles only 26 to 55 us after the ramp (55 us at fs_hot), because the cross-coupled nodes
+slew through the output inverter's threshold on their 0.2 nA loads, and the inverter draws
+up to 14.5 uA of crossing current a shifter meanwhile (fs_hot, operating points of the
+first shifter). The fail outputs are undefined for that time. The controller ignores them
+while awake, so the search is not affected, but 115 uA flow for about 40 us at each
+power-up. Not fixed; the bench prints the shifters' figure as ``shifter_settle_us``, and
+it is listed as an open item.
