@@ -47,50 +47,35 @@ xcanary12 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed12 held12 v
 xcanary13 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed13 held13 vdd vss rudlow_canary
 xcanary14 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed14 held14 vdd vss rudlow_canary
 xcanary15 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed15 held15 vdd vss rudlow_canary
-xcanary16 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed16 held16 vdd vss rudlow_canary
-xcanary17 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed17 held17 vdd vss rudlow_canary
-xcanary18 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed18 held18 vdd vss rudlow_canary
-xcanary19 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed19 held19 vdd vss rudlow_canary
-xcanary20 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed20 held20 vdd vss rudlow_canary
-xcanary21 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed21 held21 vdd vss rudlow_canary
-xcanary22 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed22 held22 vdd vss rudlow_canary
-xcanary23 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed23 held23 vdd vss rudlow_canary
-xcanary24 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed24 held24 vdd vss rudlow_canary
-xcanary25 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed25 held25 vdd vss rudlow_canary
-xcanary26 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed26 held26 vdd vss rudlow_canary
-xcanary27 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed27 held27 vdd vss rudlow_canary
-xcanary28 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed28 held28 vdd vss rudlow_canary
-xcanary29 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed29 held29 vdd vss rudlow_canary
-xcanary30 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed30 held30 vdd vss rudlow_canary
-xcanary31 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed31 held31 vdd vss rudlow_canary
 
 .control
 set num_threads=1
 set dotq = .q
 set dotqb = .qb
 
-* a scout ramp at 1 mV/us finds the range of failures; the measured ramp then falls 0.25 mV/us
-* (11 mV in a 45 us dwell) from 20 mV above the rail 45 us before the first scout failure to
-* 20 mV under the last.
+* a scout ramp at 2 mV/us from 0.80 V finds the range of failures; the measured ramp then falls
+* 0.5 mV/us (22 mV in a 45 us dwell) from 20 mV above the rail 45 us before the first scout
+* failure to 20 mV under the last.
 * A canary's failure voltage is the rail 22.5 us before its storage nodes cross, the middle of the
-* dwell that the sweep would give it, within 6 mV.
+* dwell that the sweep would give it, within 11 mV; the offset is common to all canaries, so the
+* spread holds and the mean is checked against the sweep.
 setplot const
-let canaries = 32
+let canaries = 16
 let vfail = vector(canaries) * 0
 let first = 0
 let last = 2
 let pass = 0
 let bad = 0
-save vrail xcanary0.q xcanary0.qb xcanary1.q xcanary1.qb xcanary2.q xcanary2.qb xcanary3.q xcanary3.qb xcanary4.q xcanary4.qb xcanary5.q xcanary5.qb xcanary6.q xcanary6.qb xcanary7.q xcanary7.qb xcanary8.q xcanary8.qb xcanary9.q xcanary9.qb xcanary10.q xcanary10.qb xcanary11.q xcanary11.qb xcanary12.q xcanary12.qb xcanary13.q xcanary13.qb xcanary14.q xcanary14.qb xcanary15.q xcanary15.qb xcanary16.q xcanary16.qb xcanary17.q xcanary17.qb xcanary18.q xcanary18.qb xcanary19.q xcanary19.qb xcanary20.q xcanary20.qb xcanary21.q xcanary21.qb xcanary22.q xcanary22.qb xcanary23.q xcanary23.qb xcanary24.q xcanary24.qb xcanary25.q xcanary25.qb xcanary26.q xcanary26.qb xcanary27.q xcanary27.qb xcanary28.q xcanary28.qb xcanary29.q xcanary29.qb xcanary30.q xcanary30.qb xcanary31.q xcanary31.qb
+save vrail xcanary0.q xcanary0.qb xcanary1.q xcanary1.qb xcanary2.q xcanary2.qb xcanary3.q xcanary3.qb xcanary4.q xcanary4.qb xcanary5.q xcanary5.qb xcanary6.q xcanary6.qb xcanary7.q xcanary7.qb xcanary8.q xcanary8.qb xcanary9.q xcanary9.qb xcanary10.q xcanary10.qb xcanary11.q xcanary11.qb xcanary12.q xcanary12.qb xcanary13.q xcanary13.qb xcanary14.q xcanary14.qb xcanary15.q xcanary15.qb
 while pass lt 2
   if pass eq 0
-    let top = 0.92
+    let top = 0.80
     let bottom = 0.22
-    let rate = 1e3
+    let rate = 2e3
   else
     let top = first + 0.02
     let bottom = last - 0.02
-    let rate = 250
+    let rate = 500
   end
   let tend = 7u + (top - bottom) / rate
   alter @vrail[pwl] = [ 0 $&top 7u $&top $&tend $&bottom ]

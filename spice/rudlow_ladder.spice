@@ -8,7 +8,7 @@
 * header gates at units 1, 3, 5, 7, 9, 11, 13, 15, near ground, so the headers stay on
 * n-stress gate at unit 6
 * p-stress gates, measured from the top because the p-stress sources sit on vref:
-* plain pfets of sets 0 to 7 at 17, 18, 19, 20, 21, 24, 28, 32 units under the top
+* plain pfets of sets 0 to 7 at 19, 20, 21, 22, 23, 26, 30, 34 units under the top
 * hvt pfets at 33, 36, 40, 44 units under the top, sets 0 to 4 sharing the first
 xr1 bottom vctrl0 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr2 vctrl0 n2 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
@@ -55,25 +55,25 @@ xr42 n41 n42 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr43 n42 n43 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr44 n43 stress_h5 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr45 stress_h5 n45 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr46 n45 n46 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr47 n46 stress_h4 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr48 stress_h4 stress_p7 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr49 stress_p7 n49 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr50 n49 n50 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr51 n50 n51 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr52 n51 stress_p6 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr53 stress_p6 n53 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr54 n53 n54 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr55 n54 n55 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr56 n55 stress_p5 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr57 stress_p5 n57 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr58 n57 n58 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr59 n58 stress_p4 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr60 stress_p4 stress_p3 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr61 stress_p3 stress_p2 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr62 stress_p2 stress_p1 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr63 stress_p1 stress_p0 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr64 stress_p0 n64 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr46 n45 stress_p7 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr47 stress_p7 stress_h4 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr48 stress_h4 n48 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr49 n48 n49 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr50 n49 stress_p6 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr51 stress_p6 n51 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr52 n51 n52 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr53 n52 n53 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr54 n53 stress_p5 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr55 stress_p5 n55 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr56 n55 n56 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr57 n56 stress_p4 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr58 stress_p4 stress_p3 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr59 stress_p3 stress_p2 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr60 stress_p2 stress_p1 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr61 stress_p1 stress_p0 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr62 stress_p0 n62 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr63 n62 n63 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr64 n63 n64 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr65 n64 n65 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr66 n65 n66 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr67 n66 n67 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
