@@ -40,9 +40,6 @@ xcore vref vrail write
 set num_threads=1
 
 * name pieces, since ngspice cannot end a substitution against an underscore or a dot
-set under = _
-set dotq = .q
-set dotqb = .qb
 set unit_mv = _mv
 set unit_us = _us
 
@@ -80,22 +77,6 @@ let flipruns = 0
 save time v(vrail) sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7
 + senseb0 senseb1 senseb2 senseb3 senseb4 senseb5 senseb6 senseb7
 + xcore.vctrl0 xcore.vctrl1 xcore.vctrl2 xcore.vctrl3 xcore.vctrl4 xcore.vctrl5 xcore.vctrl6 xcore.vctrl7
-+ xcore.xcanary0_0.q xcore.xcanary0_0.qb xcore.xcanary0_1.q xcore.xcanary0_1.qb
-+ xcore.xcanary0_2.q xcore.xcanary0_2.qb xcore.xcanary0_3.q xcore.xcanary0_3.qb
-+ xcore.xcanary1_0.q xcore.xcanary1_0.qb xcore.xcanary1_1.q xcore.xcanary1_1.qb
-+ xcore.xcanary1_2.q xcore.xcanary1_2.qb xcore.xcanary1_3.q xcore.xcanary1_3.qb
-+ xcore.xcanary2_0.q xcore.xcanary2_0.qb xcore.xcanary2_1.q xcore.xcanary2_1.qb
-+ xcore.xcanary2_2.q xcore.xcanary2_2.qb xcore.xcanary2_3.q xcore.xcanary2_3.qb
-+ xcore.xcanary3_0.q xcore.xcanary3_0.qb xcore.xcanary3_1.q xcore.xcanary3_1.qb
-+ xcore.xcanary3_2.q xcore.xcanary3_2.qb xcore.xcanary3_3.q xcore.xcanary3_3.qb
-+ xcore.xcanary4_0.q xcore.xcanary4_0.qb xcore.xcanary4_1.q xcore.xcanary4_1.qb
-+ xcore.xcanary4_2.q xcore.xcanary4_2.qb xcore.xcanary4_3.q xcore.xcanary4_3.qb
-+ xcore.xcanary5_0.q xcore.xcanary5_0.qb xcore.xcanary5_1.q xcore.xcanary5_1.qb
-+ xcore.xcanary5_2.q xcore.xcanary5_2.qb xcore.xcanary5_3.q xcore.xcanary5_3.qb
-+ xcore.xcanary6_0.q xcore.xcanary6_0.qb xcore.xcanary6_1.q xcore.xcanary6_1.qb
-+ xcore.xcanary6_2.q xcore.xcanary6_2.qb xcore.xcanary6_3.q xcore.xcanary6_3.qb
-+ xcore.xcanary7_0.q xcore.xcanary7_0.qb xcore.xcanary7_1.q xcore.xcanary7_1.qb
-+ xcore.xcanary7_2.q xcore.xcanary7_2.qb xcore.xcanary7_3.q xcore.xcanary7_3.qb
 
 * coarse steps 80 mV apart from 0.87 V, then halve the brackets to the 5 mV grid; a trial
 * narrows the bracket of every set that contains its level
@@ -188,8 +169,9 @@ while round lt 2
   end
 
 * flip time: write at the lowest level that held, step to 20 mV under the failure voltage,
-* time from the start of the step to the first storage-node crossing in the set; sets with the
-* same bracket share one run
+* time from the start of the step until the set's sense output crosses above its senseb; sets
+* with the same bracket share one run. The set outputs are read in place of the storage nodes,
+* because names built at run time inside the core are not rewritten on a flat extraction.
   let vfail = fails_at
   let const.reopened = 0
   let k = 0
@@ -205,17 +187,9 @@ while round lt 2
         let same = same * (abs(const.passes_at[j] - const.passes_at[k]) lt 0.5 * grid)
         if const.confirmed[j] eq 0
           if same gt 0
-            let first = 1
-            let i = 0
-            while i lt 4
-              let swing = v(xcore.xcanary$&j$under$&i$dotq) - v(xcore.xcanary$&j$under$&i$dotqb)
-              let flipped = (time gt 6u) * (swing lt 0)
-              let crossing = vecmin(time + (1 - flipped))
-              if crossing lt first
-                let first = crossing
-              end
-              let i = i + 1
-            end
+            let swing = v(sense$&j) - v(senseb$&j)
+            let flipped = (time gt 6u) * (swing gt 0)
+            let first = vecmin(time + (1 - flipped))
             let const.tflip[j] = (first - 6u) * 1e6
             if const.tflip[j] lt const.dwell * 1e6
               let const.confirmed[j] = 1

@@ -30,9 +30,9 @@ xpg_q_b  vrail vss q  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1
 xpg_qb_a vrail vss qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 xpg_qb_b vrail vss qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 
-* storage node wiring
-cq  q  vss 0.3f
-cqb qb vss 0.3f
+* storage node wiring, the drawn cell's estimate beyond its device junctions
+cq  q  vss 5f
+cqb qb vss 5f
 
 * write to q at vrail, qb at ground
 * each switch leaves its channel charge on its node when it opens, which pushes q up and qb down,
@@ -69,12 +69,14 @@ xrelease cut vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * sense inverters on vrail
 * lvt pull-ups and pull-downs, because a plain pair needs tens of microseconds at 0.30 V, ss, 0 C.
-* The pull-up drives a line across the bank to the set's nor, so it is three times wider. At
-* 0.30 V an lvt pull-down with l=0.5 carries six times the current of l=0.15.
-xsense_p  sense  q  vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xsense_n  sense  q  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsenseb_p senseb qb vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xsenseb_n senseb qb vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pull-up drives about 28 fF of line across the bank to the set's nor, so it is wide, and
+* l=0.35 carries more than l=0.5 there. The pull-down is short, because at 0.30 V an lvt nfet
+* with l=0.15 carries a sixth of the current of l=0.5, which moves the trip point up q's fall.
+* The inverter on qb is unread; it is kept small to leave qb's charge to the p-stress.
+xsense_p  sense  q  vrail vrail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsense_n  sense  q  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsenseb_p senseb qb vrail vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsenseb_n senseb qb vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clear sense while writing; its own pull-down needs tens of microseconds at 0.30 V, ss, 0 C
 xclear sense write vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

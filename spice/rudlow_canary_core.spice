@@ -185,4 +185,71 @@ cwire_senseb6 senseb6 vss 2f
 cwire_sense7 sense7 vss 2f
 cwire_senseb7 senseb7 vss 2f
 
+* estimated set input wiring as drawn: 28 fF each, 17 fF of it to the neighbouring inputs
+cwire_failed0_0 failed0_0 vss 11f
+cwire_failed0_1 failed0_1 vss 11f
+cwire_failed0_2 failed0_2 vss 11f
+cwire_failed0_3 failed0_3 vss 11f
+cwire_failed1_0 failed1_0 vss 11f
+cwire_failed1_1 failed1_1 vss 11f
+cwire_failed1_2 failed1_2 vss 11f
+cwire_failed1_3 failed1_3 vss 11f
+cwire_failed2_0 failed2_0 vss 11f
+cwire_failed2_1 failed2_1 vss 11f
+cwire_failed2_2 failed2_2 vss 11f
+cwire_failed2_3 failed2_3 vss 11f
+cwire_failed3_0 failed3_0 vss 11f
+cwire_failed3_1 failed3_1 vss 11f
+cwire_failed3_2 failed3_2 vss 11f
+cwire_failed3_3 failed3_3 vss 11f
+cwire_failed4_0 failed4_0 vss 11f
+cwire_failed4_1 failed4_1 vss 11f
+cwire_failed4_2 failed4_2 vss 11f
+cwire_failed4_3 failed4_3 vss 11f
+cwire_failed5_0 failed5_0 vss 11f
+cwire_failed5_1 failed5_1 vss 11f
+cwire_failed5_2 failed5_2 vss 11f
+cwire_failed5_3 failed5_3 vss 11f
+cwire_failed6_0 failed6_0 vss 11f
+cwire_failed6_1 failed6_1 vss 11f
+cwire_failed6_2 failed6_2 vss 11f
+cwire_failed6_3 failed6_3 vss 11f
+cwire_failed7_0 failed7_0 vss 11f
+cwire_failed7_1 failed7_1 vss 11f
+cwire_failed7_2 failed7_2 vss 11f
+cwire_failed7_3 failed7_3 vss 11f
+ccouple_failed0_0 failed0_0 failed0_1 8.5f
+ccouple_failed0_1 failed0_1 failed0_2 8.5f
+ccouple_failed0_2 failed0_2 failed0_3 8.5f
+ccouple_failed0_3 failed0_3 failed1_0 8.5f
+ccouple_failed1_0 failed1_0 failed1_1 8.5f
+ccouple_failed1_1 failed1_1 failed1_2 8.5f
+ccouple_failed1_2 failed1_2 failed1_3 8.5f
+ccouple_failed1_3 failed1_3 failed2_0 8.5f
+ccouple_failed2_0 failed2_0 failed2_1 8.5f
+ccouple_failed2_1 failed2_1 failed2_2 8.5f
+ccouple_failed2_2 failed2_2 failed2_3 8.5f
+ccouple_failed2_3 failed2_3 failed3_0 8.5f
+ccouple_failed3_0 failed3_0 failed3_1 8.5f
+ccouple_failed3_1 failed3_1 failed3_2 8.5f
+ccouple_failed3_2 failed3_2 failed3_3 8.5f
+ccouple_failed3_3 failed3_3 failed4_0 8.5f
+ccouple_failed4_0 failed4_0 failed4_1 8.5f
+ccouple_failed4_1 failed4_1 failed4_2 8.5f
+ccouple_failed4_2 failed4_2 failed4_3 8.5f
+ccouple_failed4_3 failed4_3 failed5_0 8.5f
+ccouple_failed5_0 failed5_0 failed5_1 8.5f
+ccouple_failed5_1 failed5_1 failed5_2 8.5f
+ccouple_failed5_2 failed5_2 failed5_3 8.5f
+ccouple_failed5_3 failed5_3 failed6_0 8.5f
+ccouple_failed6_0 failed6_0 failed6_1 8.5f
+ccouple_failed6_1 failed6_1 failed6_2 8.5f
+ccouple_failed6_2 failed6_2 failed6_3 8.5f
+ccouple_failed6_3 failed6_3 failed7_0 8.5f
+ccouple_failed7_0 failed7_0 failed7_1 8.5f
+ccouple_failed7_1 failed7_1 failed7_2 8.5f
+ccouple_failed7_2 failed7_2 failed7_3 8.5f
+cwire_end_failed0_0 failed0_0 vss 8.5f
+cwire_end_failed7_3 failed7_3 vss 8.5f
+
 .ends rudlow_canary_core

@@ -8,7 +8,9 @@
 * header gates at units 1, 3, 5, 7, 9, 11, 13, 15, near ground, so the headers stay on
 * n-stress gate at unit 6
 * p-stress gates, measured from the top because the p-stress sources sit on vref:
-* plain pfets of sets 0 to 7 at 19, 20, 21, 22, 23, 26, 30, 34 units under the top
+* plain pfets of sets 0 to 7 at 21, 21.5, 22, 22.5, 23, 26, 30, 34 units under the top
+* sets 0 to 4 sit half a unit apart and xr62 spans three units, so that set 0 is strong enough
+* to flip within its budget at the 0.30 V code at ss, 0 C, where the detector reads it
 * hvt pfets at 33, 36, 40, 44 units under the top, sets 0 to 4 sharing the first
 xr1 bottom vctrl0 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr2 vctrl0 n2 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
@@ -67,11 +69,11 @@ xr54 n53 stress_p5 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr55 stress_p5 n55 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr56 n55 n56 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr57 n56 stress_p4 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr58 stress_p4 stress_p3 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr59 stress_p3 stress_p2 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr60 stress_p2 stress_p1 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr61 stress_p1 stress_p0 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
-xr62 stress_p0 n62 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
+xr58 stress_p4 stress_p3 bottom sky130_fd_pr__res_high_po w=0.35 l=18.35
+xr59 stress_p3 stress_p2 bottom sky130_fd_pr__res_high_po w=0.35 l=18.35
+xr60 stress_p2 stress_p1 bottom sky130_fd_pr__res_high_po w=0.35 l=18.35
+xr61 stress_p1 stress_p0 bottom sky130_fd_pr__res_high_po w=0.35 l=18.35
+xr62 stress_p0 n62 bottom sky130_fd_pr__res_high_po w=0.35 l=110.1
 xr63 n62 n63 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr64 n63 n64 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
 xr65 n64 n65 bottom sky130_fd_pr__res_high_po w=0.35 l=36.7
