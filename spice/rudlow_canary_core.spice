@@ -43,10 +43,10 @@ xcanary0_1 vrail vctrl0 stress_n stress_p0 stress_h4 vref write failed0_1 held0_
 xcanary0_2 vrail vctrl0 stress_n stress_p0 stress_h4 vref write failed0_2 held0_2 vdd vss rudlow_canary
 xcanary0_3 vrail vctrl0 stress_n stress_p0 stress_h4 vref write failed0_3 held0_3 vdd vss rudlow_canary
 * any failed canary pulls senseb0 low
-xnor0_n0 senseb0 failed0_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor0_n1 senseb0 failed0_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor0_n2 senseb0 failed0_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor0_n3 senseb0 failed0_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnor0_n0 senseb0 failed0_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor0_n1 senseb0 failed0_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor0_n2 senseb0 failed0_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor0_n3 senseb0 failed0_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnor0_p0 stack0_0 failed0_0 vrail vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor0_p1 stack0_1 failed0_1 stack0_0 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor0_p2 stack0_2 failed0_2 stack0_1 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -59,10 +59,10 @@ xcanary1_0 vrail vctrl1 stress_n stress_p1 stress_h4 vref write failed1_0 held1_
 xcanary1_1 vrail vctrl1 stress_n stress_p1 stress_h4 vref write failed1_1 held1_1 vdd vss rudlow_canary
 xcanary1_2 vrail vctrl1 stress_n stress_p1 stress_h4 vref write failed1_2 held1_2 vdd vss rudlow_canary
 xcanary1_3 vrail vctrl1 stress_n stress_p1 stress_h4 vref write failed1_3 held1_3 vdd vss rudlow_canary
-xnor1_n0 senseb1 failed1_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor1_n1 senseb1 failed1_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor1_n2 senseb1 failed1_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor1_n3 senseb1 failed1_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnor1_n0 senseb1 failed1_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor1_n1 senseb1 failed1_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor1_n2 senseb1 failed1_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor1_n3 senseb1 failed1_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnor1_p0 stack1_0 failed1_0 vrail vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor1_p1 stack1_1 failed1_1 stack1_0 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor1_p2 stack1_2 failed1_2 stack1_1 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -75,10 +75,10 @@ xcanary2_0 vrail vctrl2 stress_n stress_p2 stress_h4 vref write failed2_0 held2_
 xcanary2_1 vrail vctrl2 stress_n stress_p2 stress_h4 vref write failed2_1 held2_1 vdd vss rudlow_canary
 xcanary2_2 vrail vctrl2 stress_n stress_p2 stress_h4 vref write failed2_2 held2_2 vdd vss rudlow_canary
 xcanary2_3 vrail vctrl2 stress_n stress_p2 stress_h4 vref write failed2_3 held2_3 vdd vss rudlow_canary
-xnor2_n0 senseb2 failed2_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor2_n1 senseb2 failed2_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor2_n2 senseb2 failed2_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor2_n3 senseb2 failed2_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnor2_n0 senseb2 failed2_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor2_n1 senseb2 failed2_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor2_n2 senseb2 failed2_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor2_n3 senseb2 failed2_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnor2_p0 stack2_0 failed2_0 vrail vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor2_p1 stack2_1 failed2_1 stack2_0 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor2_p2 stack2_2 failed2_2 stack2_1 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -91,10 +91,10 @@ xcanary3_0 vrail vctrl3 stress_n stress_p3 stress_h4 vref write failed3_0 held3_
 xcanary3_1 vrail vctrl3 stress_n stress_p3 stress_h4 vref write failed3_1 held3_1 vdd vss rudlow_canary
 xcanary3_2 vrail vctrl3 stress_n stress_p3 stress_h4 vref write failed3_2 held3_2 vdd vss rudlow_canary
 xcanary3_3 vrail vctrl3 stress_n stress_p3 stress_h4 vref write failed3_3 held3_3 vdd vss rudlow_canary
-xnor3_n0 senseb3 failed3_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor3_n1 senseb3 failed3_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor3_n2 senseb3 failed3_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor3_n3 senseb3 failed3_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnor3_n0 senseb3 failed3_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor3_n1 senseb3 failed3_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor3_n2 senseb3 failed3_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor3_n3 senseb3 failed3_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnor3_p0 stack3_0 failed3_0 vrail vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor3_p1 stack3_1 failed3_1 stack3_0 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor3_p2 stack3_2 failed3_2 stack3_1 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -107,10 +107,10 @@ xcanary4_0 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed4_0 held4_
 xcanary4_1 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed4_1 held4_1 vdd vss rudlow_canary
 xcanary4_2 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed4_2 held4_2 vdd vss rudlow_canary
 xcanary4_3 vrail vctrl4 stress_n stress_p4 stress_h4 vref write failed4_3 held4_3 vdd vss rudlow_canary
-xnor4_n0 senseb4 failed4_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor4_n1 senseb4 failed4_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor4_n2 senseb4 failed4_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor4_n3 senseb4 failed4_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnor4_n0 senseb4 failed4_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor4_n1 senseb4 failed4_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor4_n2 senseb4 failed4_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor4_n3 senseb4 failed4_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnor4_p0 stack4_0 failed4_0 vrail vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor4_p1 stack4_1 failed4_1 stack4_0 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor4_p2 stack4_2 failed4_2 stack4_1 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -123,10 +123,10 @@ xcanary5_0 vrail vctrl5 stress_n stress_p5 stress_h5 vref write failed5_0 held5_
 xcanary5_1 vrail vctrl5 stress_n stress_p5 stress_h5 vref write failed5_1 held5_1 vdd vss rudlow_canary
 xcanary5_2 vrail vctrl5 stress_n stress_p5 stress_h5 vref write failed5_2 held5_2 vdd vss rudlow_canary
 xcanary5_3 vrail vctrl5 stress_n stress_p5 stress_h5 vref write failed5_3 held5_3 vdd vss rudlow_canary
-xnor5_n0 senseb5 failed5_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor5_n1 senseb5 failed5_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor5_n2 senseb5 failed5_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor5_n3 senseb5 failed5_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnor5_n0 senseb5 failed5_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor5_n1 senseb5 failed5_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor5_n2 senseb5 failed5_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor5_n3 senseb5 failed5_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnor5_p0 stack5_0 failed5_0 vrail vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor5_p1 stack5_1 failed5_1 stack5_0 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor5_p2 stack5_2 failed5_2 stack5_1 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -139,10 +139,10 @@ xcanary6_0 vrail vctrl6 stress_n stress_p6 stress_h6 vref write failed6_0 held6_
 xcanary6_1 vrail vctrl6 stress_n stress_p6 stress_h6 vref write failed6_1 held6_1 vdd vss rudlow_canary
 xcanary6_2 vrail vctrl6 stress_n stress_p6 stress_h6 vref write failed6_2 held6_2 vdd vss rudlow_canary
 xcanary6_3 vrail vctrl6 stress_n stress_p6 stress_h6 vref write failed6_3 held6_3 vdd vss rudlow_canary
-xnor6_n0 senseb6 failed6_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor6_n1 senseb6 failed6_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor6_n2 senseb6 failed6_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor6_n3 senseb6 failed6_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnor6_n0 senseb6 failed6_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor6_n1 senseb6 failed6_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor6_n2 senseb6 failed6_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor6_n3 senseb6 failed6_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnor6_p0 stack6_0 failed6_0 vrail vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor6_p1 stack6_1 failed6_1 stack6_0 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor6_p2 stack6_2 failed6_2 stack6_1 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -155,10 +155,10 @@ xcanary7_0 vrail vctrl7 stress_n stress_p7 stress_h7 vref write failed7_0 held7_
 xcanary7_1 vrail vctrl7 stress_n stress_p7 stress_h7 vref write failed7_1 held7_1 vdd vss rudlow_canary
 xcanary7_2 vrail vctrl7 stress_n stress_p7 stress_h7 vref write failed7_2 held7_2 vdd vss rudlow_canary
 xcanary7_3 vrail vctrl7 stress_n stress_p7 stress_h7 vref write failed7_3 held7_3 vdd vss rudlow_canary
-xnor7_n0 senseb7 failed7_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor7_n1 senseb7 failed7_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor7_n2 senseb7 failed7_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnor7_n3 senseb7 failed7_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnor7_n0 senseb7 failed7_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor7_n1 senseb7 failed7_1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor7_n2 senseb7 failed7_2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnor7_n3 senseb7 failed7_3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnor7_p0 stack7_0 failed7_0 vrail vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor7_p1 stack7_1 failed7_1 stack7_0 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnor7_p2 stack7_2 failed7_2 stack7_1 vrail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
