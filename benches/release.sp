@@ -54,9 +54,10 @@ let held_by = vector(8) * 0
 
 * first run: a release at code 31, then the ramp
 * A set's failure voltage is the rail where it first reads failed on the ramp. Its flip
-* and read take some microseconds, so this lies a few millivolts under the level that the
-* canary sweep finds, and the margin above it is the tighter for it. The run stops when
-* set 0, the lowest, has failed.
+* and read take microseconds, so this lies under the level that the canary sweep finds, and
+* the margin above it is the tighter for it: on the extracted core, set 4 read failed at
+* 659 and 579 mV at tt and ss_cold, where the schematic's sweep gives 665 and 635 mV.
+* The run stops when set 0, the lowest, has failed.
 stop when v(sense0) > v(senseb0)
 tran 0.1u 371u 0 0.5u
 delete all
