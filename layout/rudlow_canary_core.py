@@ -7,42 +7,63 @@ import klayout.db as db
 CANARY_N = [
     ("write_inv_n", "nfet", 0.42, 0.15, "write_n", "write", "vss"),
     ("clear", "nfet", 0.42, 0.15, "sense", "write", "vss"),
+    ("reset_b", "nfet", 0.42, 0.15, "reset", "write", "vss"),
+    ("reset_a", "nfet", 0.42, 0.15, "cut", "write", "reset"),
+    ("hold_a", "nfet", 0.42, 0.15, "cut", "q", "hold"),
+    ("hold_b", "nfet", 0.42, 0.15, "hold", "q", "vss"),
+    ("stress_n_a", "nfet", 0.64, 0.15, "q", "stress_n", "vss"),
+    ("stress_n_b", "nfet", 0.64, 0.15, "q", "stress_n", "vss"),
     ("sense_n", "nfet_lvt", 0.42, 0.5, "sense", "q", "vss"),
-    ("stress_n", "nfet", 0.42, 1.0, "q", "stress_n", "vss"),
-    ("pd_q", "nfet", 0.64, 0.15, "q", "qb", "vss"),
-    ("pg_q", "nfet", 0.42, 0.15, "vrail", "vss", "q"),
-    ("pg_qb", "nfet", 0.42, 0.15, "vrail", "vss", "qb"),
-    ("pd_qb", "nfet", 0.64, 0.15, "qb", "q", "vss"),
+    ("pd_q_a", "nfet", 0.64, 0.15, "q", "qb", "vss"),
+    ("pg_q_a", "nfet", 0.42, 0.15, "vrail", "vss", "q"),
+    ("pg_q_b", "nfet", 0.42, 0.15, "vrail", "vss", "q"),
+    ("pd_q_b", "nfet", 0.64, 0.15, "q", "qb", "vss"),
+    ("pd_qb_a", "nfet", 0.64, 0.15, "qb", "q", "vss"),
+    ("pg_qb_a", "nfet", 0.42, 0.15, "vrail", "vss", "qb"),
+    ("pg_qb_b", "nfet", 0.42, 0.15, "vrail", "vss", "qb"),
+    ("pd_qb_b", "nfet", 0.64, 0.15, "qb", "q", "vss"),
     ("write_qb", "nfet", 0.42, 0.15, "qb", "write", "vss"),
     ("senseb_n", "nfet_lvt", 0.42, 0.5, "senseb", "qb", "vss"),
 ]
 CANARY_P = [
+    ("write_inv_p", "pfet", 0.42, 0.15, "write_n", "write", "vdd", "vdd"),
+    ("release", "pfet", 2.0, 0.15, "cut", "vdd", "vdd", "vdd"),
+    ("tap_vdd", "ntap", 0, 0, "vdd", "", "", "vdd"),
+    ("cut", "pfet", 0.42, 0.15, "psource", "cut", "vref", "vref"),
+    ("stress_p_a", "pfet", 0.42, 0.15, "qb", "stress_p", "psource", "vref"),
+    ("stress_p_b", "pfet", 0.42, 0.15, "qb", "stress_p", "psource", "vref"),
+    ("stress_h_a", "pfet_hvt", 0.42, 0.15, "qb", "stress_h", "psource", "vref"),
+    ("stress_h_b", "pfet_hvt", 0.42, 0.15, "qb", "stress_h", "psource", "vref"),
+    ("tap_vref", "ntap", 0, 0, "vref", "", "", "vref"),
+    ("pu_q_a", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
+    ("pu_q_b", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
+    ("tap_cell", "ntap", 0, 0, "cell", "", "", "cell"),
+    ("pu_qb_a", "pfet", 0.42, 0.15, "qb", "q", "cell", "cell"),
+    ("pu_qb_b", "pfet", 0.42, 0.15, "qb", "q", "cell", "cell"),
     ("header", "pfet", 2.0, 0.15, "cell", "vctrl", "vrail", "vrail"),
     ("bypass", "pfet", 0.42, 0.15, "cell", "write_n", "vrail", "vrail"),
     ("tie_vrail", "tie", 0, 0, "vrail", "", "", "vrail"),
-    ("write_q", "pfet_lvt", 0.42, 0.35, "q", "write_n", "vrail", "vrail"),
+    ("write_q", "pfet_lvt", 0.84, 0.35, "q", "write_n", "vrail", "vrail"),
     ("sense_p", "pfet_lvt", 1.26, 0.5, "sense", "q", "vrail", "vrail"),
     ("senseb_p", "pfet_lvt", 1.26, 0.5, "senseb", "qb", "vrail", "vrail"),
-    ("pu_q", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
-    ("tap_cell", "ntap", 0, 0, "cell", "", "", "cell"),
-    ("pu_qb", "pfet", 0.42, 0.15, "qb", "q", "cell", "cell"),
-    ("stress_p", "pfet", 0.42, 1.0, "qb", "stress_p", "vdd", "vdd"),
-    ("tap_vdd", "ntap", 0, 0, "vdd", "", "", "vdd"),
-    ("write_inv_p", "pfet", 0.42, 0.15, "write_n", "write", "vdd", "vdd"),
 ]
 # channel tracks from the n row up; the storage nodes and the sense output sit
 # between quiet nets or nets that move with them, and write and write_n stay at
-# the far end, because their edges kick the storage nodes at the end of a write.
-# The stress biases are shared by the whole bank and held only by nanoamperes, so
-# vss shields stress_n from write_n and senseb, and vdd sits between cell and stress_p:
-# unshielded, the 32 write_n edges at a release lifted stress_n by 176 mV and flipped
-# canaries far above their failure voltage.
-CANARY_TRACKS = ["write", "write_n", "vss", "stress_n", "vss", "senseb", "q", "vrail", "qb",
-                 "sense", "vctrl", "cell", "vdd", "stress_p"]
-CANARY_GLOBAL = ["vrail", "write", "vss", "stress_n", "stress_p", "vdd"]
+# the n end, because their edges kick whatever runs beside them at the end of a write.
+# The stress biases are shared by many canaries and held only by the ladder and their
+# caps, so each runs between vss, vdd or vref tracks: unshielded, the write_n edges at
+# a release lifted an earlier stress bias by 176 mV and flipped canaries far above
+# their failure voltage.
+CANARY_TRACKS = ["reset", "hold", "write", "write_n", "vss", "stress_n", "vss", "cut",
+                 "sense", "q", "vrail", "qb", "senseb", "vctrl", "cell", "psource", "vdd",
+                 "stress_p", "vref", "stress_h", "vref"]
+CANARY_GLOBAL = ["vrail", "write", "vss", "stress_n", "vdd", "vref"]
+# per-set nets leave each canary on met3 column lines
+CANARY_COLUMNS = ["vctrl", "stress_p", "stress_h", "sense"]
 # devices whose drain and gate move apart when the canary is written or flips;
 # their contacts sit a grid step further from the gate to cut the coupling
-CANARY_SPREAD = ["write_q", "write_qb", "pd_q", "pd_qb", "pu_q", "pu_qb",
+CANARY_SPREAD = ["write_q", "write_qb", "pd_q_a", "pd_q_b", "pd_qb_a", "pd_qb_b",
+                 "pu_q_a", "pu_q_b", "pu_qb_a", "pu_qb_b",
                  "sense_n", "sense_p", "senseb_n", "senseb_p"]
 
 SET_N = [
@@ -64,30 +85,22 @@ SET_SPREAD = [device[0] for device in SET_N + SET_P]
 SET_TRACKS = ["senseb", "", "failed0", "", "failed1", "", "failed2", "", "failed3",
               "stack0", "stack1", "stack2", "", "sense"]
 
-REFERENCE_N = [
-    ("diode_n", "nfet", 0.42, 1.0, "bias_n", "bias_n", "vss"),
-    ("diode_mirror", "nfet", 0.42, 1.0, "mirror", "mirror", "vss"),
-    ("mirror", "nfet", 0.42, 1.0, "bias_p", "mirror", "vss"),
-]
-REFERENCE_P = [
-    ("replica_n", "pfet", 0.42, 0.15, "bias_n", "tap_n", "vref", "vref"),
-    ("replica_p", "pfet", 0.42, 0.15, "mirror", "tap_p", "vref", "vref"),
-    ("tie_vref", "tie", 0, 0, "vref", "", "", "vref"),
-    ("diode_p", "pfet", 0.42, 1.0, "bias_p", "bias_p", "vdd", "vdd"),
-    ("tap_vdd", "ntap", 0, 0, "vdd", "", "", "vdd"),
-]
-REFERENCE_TRACKS = ["bias_n", "mirror", "bias_p", "tap_n", "tap_p", "vref", "vdd"]
-
-# cap_mim_m3_1: name, top plate, bottom plate, side
-MIM_CAPS = [("cap_n", "bias_n", "vss", 15.0), ("cap_p", "vdd", "bias_p", 15.0)]
+# cap_mim_m3_1: name, top plate, bottom plate; the quiet net takes the top plate, so
+# the stress bias on the bottom plate is screened from above
+MIM_SIDE = 10.0
+MIM_CAPS = [("cap_n", "vss", "stress_n")]
+MIM_CAPS += [("cap_p%d" % s, "vref", "stress_p%d" % s) for s in range(8)]
+MIM_CAPS += [("cap_h%d" % s, "vref", "stress_h%d" % s) for s in range(4, 8)]
 
 # ladder: equal res_high_po units from bottom (unit 1) to top, taps after the unit named
 LADDER_UNITS = 80
 LADDER_W = 0.35
 LADDER_L = 36.7
-LADDER_TAPS = [("vctrl0", 6), ("vctrl1", 10), ("vctrl2", 13), ("vctrl3", 16),
-               ("vctrl4", 19), ("vctrl5", 22), ("vctrl6", 25), ("vctrl7", 28),
-               ("tap_n", 53), ("tap_p", 60)]
+LADDER_TAPS = [("vctrl0", 1), ("vctrl1", 3), ("vctrl2", 5), ("stress_n", 6), ("vctrl3", 7),
+               ("vctrl4", 9), ("vctrl5", 11), ("vctrl6", 13), ("vctrl7", 15),
+               ("stress_h7", 36), ("stress_h6", 40), ("stress_h5", 44), ("stress_p7", 46),
+               ("stress_h4", 47), ("stress_p6", 50), ("stress_p5", 54), ("stress_p4", 57),
+               ("stress_p3", 58), ("stress_p2", 59), ("stress_p1", 60), ("stress_p0", 61)]
 
 # bank: 4 rows of 8; canary i of set s sits in row i, and each set's four
 # canaries are point-symmetric about the bank centre
@@ -107,7 +120,7 @@ LAYERS = {
     "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "lvtn": (125, 44), "hvtp": (78, 44), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
     "capm": (89, 44), "boundary": (235, 4),
     "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
     "met4.label": (71, 5),
@@ -163,6 +176,14 @@ def close(drawing, layer, gap):
     region = drawing.region(layer).merged()
     grow = nm(gap / 2) // 5 * 5
     drawing.replace(layer, region.sized(grow).sized(-grow))
+
+
+def threshold(device):
+    if "lvt" in device[1]:
+        return "lvtn"
+    if "hvt" in device[1]:
+        return "hvtp"
+    return ""
 
 
 def sd_offset(length):
@@ -246,7 +267,7 @@ class RowCell:
                     gap = 0.27
                     if row == "p" and last[7] != device[7]:
                         gap = 1.63
-                    if ("lvt" in device[1]) != ("lvt" in last[1]):
+                    if threshold(device) != threshold(last):
                         gap = max(gap, 0.7)
                 flips = [False] if device[1] in ("ntap", "tie") else [False, True]
                 slot = 0
@@ -309,8 +330,9 @@ class RowCell:
             draw.box("diff", x - d - 0.145, y1, x + d + 0.145, y2)
             implant = "nsdm" if row == "n" else "psdm"
             draw.box(implant, x - d - 0.27, y1 - sign * 0.125, x + d + 0.27, y2 + sign * 0.125)
-            if "lvt" in kind:
-                draw.box("lvtn", x - l / 2 - 0.18, y1 - sign * 0.18, x + l / 2 + 0.18, y2 + sign * 0.18)
+            marker = threshold(device)
+            if marker:
+                draw.box(marker, x - l / 2 - 0.18, y1 - sign * 0.18, x + l / 2 + 0.18, y2 + sign * 0.18)
             if row == "p":
                 wells.setdefault(device[7], []).append(
                     (x - d - 0.325, y2 - 0.18, x + d + 0.325, y1 + 0.18))
@@ -394,7 +416,7 @@ class RowCell:
                 continue
             draw.box("met2", x1, y - 0.14, x2, y + 0.14)
 
-        for layer, gap in (("nsdm", 0.38), ("psdm", 0.38), ("lvtn", 0.38), ("npc", 0.27)):
+        for layer, gap in (("nsdm", 0.38), ("psdm", 0.38), ("lvtn", 0.38), ("hvtp", 0.38), ("npc", 0.27)):
             close(draw, layer, gap)
         draw.box("boundary", 0, 0, width, height)
 
@@ -464,11 +486,11 @@ class Ladder:
         return LADDER_UNITS - abs(position) if position < 0 else LADDER_UNITS - 1 + position
 
 
-def mim_cap(layout, name, side):
-    cell = layout.create_cell(name)
+def mim_cap(layout, side):
+    cell = layout.create_cell("rudlow_stress_cap")
     draw = Drawing(layout, cell)
     draw.box("capm", 0, 0, side, side)
-    draw.box("met3", -2.2, -0.14, side + 0.14, side + 0.14)
+    draw.box("met3", -0.14, -0.14, side + 0.14, side + 0.14)
     draw.box("met4", 0.2, 0.2, side - 0.2, side - 0.2)
     y = 0.34
     while y < side - 0.4:
@@ -477,12 +499,6 @@ def mim_cap(layout, name, side):
             draw.square("via3", x + 0.1, y + 0.1, 0.1)
             x += 0.8
         y += 0.8
-    # bottom plate contact
-    draw.box("met4", -2.1, 0.5, -1.2, side / 2)
-    y = 0.7
-    while y < side / 2 - 0.3:
-        draw.square("via3", -1.65, y + 0.1, 0.1)
-        y += 0.5
     return cell
 
 
@@ -492,19 +508,31 @@ def main(path):
     top = layout.create_cell("rudlow_canary_core")
     draw = Drawing(layout, top)
 
-    slot_x = [2.0 + k * SLOT for k in range(2 * BANK_ROWS)]
+    # column slots over a canary, each stress line between two vref shields
+    slots = []
+    for row in range(BANK_ROWS):
+        slots += ["vref", ("stress_p", row), "vref", ("stress_h", row)]
+    slots.append("vref")
+    slots += [("vctrl", row) for row in range(BANK_ROWS)]
+    slots += [("sense", row) for row in range(BANK_ROWS)]
+    slot_x = {}
+    shield_x = []
+    for k, slot in enumerate(slots):
+        if slot == "vref":
+            shield_x.append(2.0 + k * SLOT)
+        else:
+            slot_x[slot] = 2.0 + k * SLOT
+    reach = {net: [slot_x[(net, row)] for row in range(BANK_ROWS)] for net in CANARY_COLUMNS}
     canary = RowCell(layout, "rudlow_canary", CANARY_N, CANARY_P, CANARY_TRACKS, "vrail",
-                     CANARY_GLOBAL, {"vctrl": slot_x[:BANK_ROWS], "sense": slot_x[BANK_ROWS:]},
-                     CANARY_SPREAD)
+                     CANARY_GLOBAL, reach, CANARY_SPREAD)
+    if max(slot_x.values()) > canary.width - 1.0:
+        sys.exit("column slots do not fit over the canary")
     set_ports = ["failed0", "failed1", "failed2", "failed3", "senseb", "sense"]
     set_port_x = {net: 1.2 + k * SLOT + (k > 3) * (k - 3) * SLOT for k, net in enumerate(set_ports)}
     logic = RowCell(layout, "rudlow_canary_set", SET_N, SET_P, SET_TRACKS, "vrail",
                     reach={net: [x] for net, x in set_port_x.items()}, spread=SET_SPREAD)
-    reference = RowCell(layout, "rudlow_canary_reference", REFERENCE_N, REFERENCE_P,
-                        REFERENCE_TRACKS, "vref")
     ladder = Ladder(layout)
-    caps = {name: (mim_cap(layout, name, side), top_net, bottom_net, side)
-            for name, top_net, bottom_net, side in MIM_CAPS}
+    cap = mim_cap(layout, MIM_SIDE)
 
     def place(cell, x, y, mirror=False):
         trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, nm(x), nm(y))
@@ -523,22 +551,30 @@ def main(path):
         draw.box("met2", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
         draw.via2(x, y)
 
-    # floorplan, bottom up: outputs, set row, failed channel, bank, tap channel, ladder
+    # floorplan, bottom up: outputs, set row, failed channel, bank, tap channel, ladder and caps
     set_y = 2.0
     failed_nets = ["failed%d_%d" % (s, i) for i in range(BANK_ROWS) for s in range(SETS)]
     failed_y0 = set_y + logic.height + 1.8
     failed_y = {net: failed_y0 + n * TRACK for n, net in enumerate(failed_nets)}
     bank_y = failed_y0 + len(failed_nets) * TRACK + 0.8
     bank_w = BANK_COLUMNS * canary.width
-    tap_nets = ["vss", "vctrl0", "vctrl1", "vctrl2", "vctrl3", "vctrl4", "vctrl5",
-                "vctrl6", "vctrl7", "tap_n", "tap_p", "vref"]
+
+    # tap channel: the stress taps between vss or vref shields
+    tap_tracks = ["vss"] + ["vctrl%d" % s for s in range(SETS)] + ["vss", "stress_n", "vss"]
+    for net in ["stress_p%d" % s for s in range(SETS)] + ["stress_h%d" % s for s in range(4, 8)]:
+        tap_tracks += [net, "vref"]
     tap_y0 = bank_y + BANK_ROWS * canary.height + 1.0
-    tap_y = {net: tap_y0 + n * TRACK for n, net in enumerate(tap_nets)}
-    ladder_y = tap_y0 + len(tap_nets) * TRACK + 0.6 + HEAD
+    tap_y = {}
+    tap_all = {}
+    for n, net in enumerate(tap_tracks):
+        tap_y.setdefault(net, tap_y0 + n * TRACK)
+        tap_all.setdefault(net, []).append(tap_y0 + n * TRACK)
+    tap_top = tap_y0 + (len(tap_tracks) - 1) * TRACK
+    ladder_y = tap_top + 0.6 + HEAD
     ladder_x = 0.0
-    strap_nets = ["vss", "vrail", "write", "stress_n", "stress_p", "vdd"]
+    strap_nets = ["write", "vrail", "vss", "stress_n", "vdd", "vref"]
     strap_x = {net: bank_w + 1.0 + n * 1.0 for n, net in enumerate(strap_nets)}
-    right_x = strap_x["vdd"] + 1.5
+    strap_points = {net: [] for net in strap_nets}
 
     # canary bank
     def canary_y(row, net_y):
@@ -557,24 +593,42 @@ def main(path):
                 y = canary_y(row, net_y)
                 met2(bank_w, y, strap_x[net])
                 draw.via2(strap_x[net], y)
+                strap_points[net].append(y)
     for index in range(BANK_ROWS + 1):
         y = bank_y + index * canary.height
         net = "vrail" if index % 2 else "vss"
         draw.box("met1", bank_w, y - 0.24, strap_x[net] + 0.2, y + 0.24)
         rail_tap(strap_x[net], y)
+        strap_points[net].append(y)
 
-    # column lines: vctrl up to the tap channel, failed down to the failed channel
+    # column lines: vctrl and the stress biases up to the tap channel, failed down
+    spans = {net: [] for net in tap_y}
     column_lines = []
+    blocked = []
     for set_index in range(SETS):
         for canary_index in range(BANK_ROWS):
             column = bank_column(set_index, canary_index)
             row = canary_index
-            x = column * canary.width + slot_x[row]
-            met3(x, canary_y(row, canary.track_y("vctrl")), tap_y["vctrl%d" % set_index])
-            x = column * canary.width + slot_x[BANK_ROWS + row]
+            nets = {"vctrl": "vctrl%d" % set_index, "stress_p": "stress_p%d" % set_index,
+                    "stress_h": "stress_h%d" % max(set_index, 4)}
+            for local, net in nets.items():
+                x = column * canary.width + slot_x[(local, row)]
+                met3(x, canary_y(row, canary.track_y(local)), tap_y[net])
+                spans[net].append(x)
+                blocked.append(x)
+            x = column * canary.width + slot_x[("sense", row)]
             net = "failed%d_%d" % (set_index, canary_index)
             met3(x, canary_y(row, canary.track_y("sense")), failed_y[net])
             column_lines.append((x, net))
+    shield_bottom = min(canary_y(0, y) for y in canary.track_ys("vref"))
+    shield_ys = [canary_y(row, y) for row in range(BANK_ROWS) for y in canary.track_ys("vref")]
+    for column in range(BANK_COLUMNS):
+        for x in shield_x:
+            x += column * canary.width
+            draw.box("met3", x - 0.165, shield_bottom - 0.185, x + 0.165, tap_y["vref"] + 0.185)
+            for y in shield_ys + [tap_y["vref"]]:
+                draw.via2(x, y)
+            blocked.append(x)
 
     # set row: the order that keeps the longest failed line shortest, then
     # shifted until its input lines clear the column lines
@@ -621,8 +675,9 @@ def main(path):
     for y, net in ((set_y, "vss"), (set_y + logic.height, "vrail")):
         draw.box("met1", set_right, y - 0.24, strap_x[net] + 0.2, y + 0.24)
         rail_tap(strap_x[net], y)
+        strap_points[net].append(y)
 
-    # ladder and its tap channel
+    # ladder legs down to the tap channel
     place(ladder.cell, ladder_x, ladder_y)
     legs = dict(ladder.nodes)
     legs["vss"] = legs.pop("bottom")
@@ -633,57 +688,50 @@ def main(path):
         draw.box("met1", x - 0.13, y - 0.16, x + 0.13, ladder_y - 1.8)
         draw.via1(x, y)
         met2(x, y, x)
-    spans = {net: [legs[net] + ladder_x] for net in tap_nets}
-    for set_index in range(SETS):
-        for canary_index in range(BANK_ROWS):
-            column = bank_column(set_index, canary_index)
-            spans["vctrl%d" % set_index].append(column * canary.width + slot_x[canary_index])
-
-    # references right of the ladder, caps right of the straps
-    strap_points = {net: [] for net in strap_nets}
-    ref_x = ladder_x + ladder.width + 2.0
-    ref_y = tap_y["vref"] + 1.5
-    place(reference.cell, ref_x, ref_y)
-    for net in ("tap_n", "tap_p", "vref"):
-        x = ref_x + min(reference.stubs[net])
-        met3(x, ref_y + reference.track_y(net), tap_y[net])
         spans[net].append(x)
-    spans["vss"].append(strap_x["vss"])
-    draw.via2(strap_x["vss"], tap_y["vss"])
-    strap_points["vss"].append(tap_y["vss"])
-    for net, xs in spans.items():
-        met2(min(xs), tap_y[net], max(xs))
-    for net, strap in (("bias_n", "stress_n"), ("bias_p", "stress_p"), ("vdd", "vdd")):
-        y = ref_y + reference.track_y(net)
-        met2(strap_x[strap], y, ref_x + min(reference.stubs[net]))
-        draw.via2(strap_x[strap], y)
-        strap_points[strap].append(y)
-    draw.box("met1", ref_x + reference.width, ref_y - 0.24, strap_x["vss"] + 0.2, ref_y + 0.24)
-    rail_tap(strap_x["vss"], ref_y)
-    strap_points["vss"].append(ref_y)
 
-    cap_x = right_x + 2.2 + 1.5
-    cap_y = ref_y
-    for name, (cell, top_net, bottom_net, side) in caps.items():
-        place(cell, cap_x, cap_y)
-        nets = {"top": top_net, "bottom": bottom_net}
-        for plate, y in (("bottom", cap_y + 2.0), ("top", cap_y + side - 2.0)):
-            strap = {"bias_n": "stress_n", "bias_p": "stress_p"}.get(nets[plate], nets[plate])
-            x_end = cap_x - 1.65 if plate == "bottom" else cap_x + 1.0
-            draw.box("met4", strap_x[strap] - 0.2, y - 0.25, x_end, y + 0.25)
-            draw.square("via3", strap_x[strap], y, 0.1)
-            strap_points[strap].append(y)
-        cap_y += side + 2.5
+    # stress caps right of the ladder, each fed from below by met3 lines that clear the
+    # column lines and straps: the bottom plate to its tap, the top plate to the shield above it.
+    # The top plate's line keeps 1.34 um from the cap and its plate (capm.11, capm.2b).
+    blocked += [x for net, x in strap_x.items() if net in ("vss", "stress_n", "vref")]
+    cap_y = tap_top + 2.0
+    cap_x = ladder_x + ladder.width + 2.0
+    for name, top_net, bottom_net in MIM_CAPS:
+        while True:
+            feeds = (cap_x + 0.5, cap_x - 1.8)
+            if all(abs(f - b) > 0.75 for f in feeds for b in blocked):
+                break
+            cap_x += 0.1
+        place(cap, cap_x, cap_y)
+        bottom_x, top_x = feeds
+        y = tap_y[bottom_net]
+        draw.via2(bottom_x, y)
+        draw.box("met3", bottom_x - 0.165, y - 0.185, bottom_x + 0.165, cap_y)
+        spans[bottom_net].append(bottom_x)
+        shield = min(v for v in tap_all[top_net] if v > y)
+        draw.via2(top_x, shield)
+        draw.box("met3", top_x - 0.165, shield - 0.185, top_x + 0.165, cap_y + 1.0)
+        draw.box("met3", top_x - 0.19, cap_y + 0.6, top_x + 0.19, cap_y + 1.0)
+        draw.square("via3", top_x, cap_y + 0.8, 0.1)
+        draw.box("met4", top_x - 0.3, cap_y + 0.5, cap_x + 1.0, cap_y + 1.1)
+        spans.setdefault(("shield", shield), []).append(top_x)
+        cap_x += MIM_SIDE + 3.6
+
+    # tap channel tracks; shields run from the ladder to their strap
+    for net in ("vss", "stress_n", "vref"):
+        spans[net].append(strap_x[net])
+        draw.via2(strap_x[net], tap_y[net])
+        strap_points[net].append(tap_y[net])
+    for net, xs in spans.items():
+        if isinstance(net, str):
+            met2(min(xs), tap_y[net], max(xs))
+    for net in ("vss", "vref"):
+        for y in tap_all[net][1:]:
+            met2(ladder_x + 0.4, y, max([strap_x[net]] + spans.get(("shield", y), [])))
+            draw.via2(strap_x[net], y)
+            strap_points[net].append(y)
 
     # straps
-    for row in range(BANK_ROWS):
-        for net in CANARY_GLOBAL:
-            for net_y in canary.track_ys(net):
-                strap_points[net].append(canary_y(row, net_y))
-    for index in range(BANK_ROWS + 1):
-        strap_points["vrail" if index % 2 else "vss"].append(bank_y + index * canary.height)
-    strap_points["vss"].append(set_y)
-    strap_points["vrail"].append(set_y + logic.height)
     for net, x in strap_x.items():
         y1, y2 = min(strap_points[net]), max(strap_points[net])
         draw.box("met3", x - 0.2, y1 - 0.3, x + 0.2, y2 + 0.3)
@@ -691,7 +739,7 @@ def main(path):
             draw.label("met3", net, x, y1)
     draw.label("met2", "vref", legs["vref"] + ladder_x, tap_y["vref"])
 
-    for layer in ("via1", "via2", "via3", "met1", "met2", "met3"):
+    for layer in ("via1", "via2", "via3", "met1", "met2", "met3", "met4"):
         draw.replace(layer, draw.region(layer).merged())
     layout.write(path)
 
