@@ -29,23 +29,23 @@ CANARY_P = [
     ("write_inv_p", "pfet", 0.42, 0.15, "write_n", "write", "vdd", "vdd"),
     ("release", "pfet", 2.0, 0.15, "cut", "vdd", "vdd", "vdd"),
     ("tap_vdd", "ntap", 0, 0, "vdd", "", "", "vdd"),
-    ("cut", "pfet", 0.42, 0.15, "psource", "cut", "vref", "vref"),
-    ("stress_p_a", "pfet", 0.42, 0.15, "qb", "stress_p", "psource", "vref"),
-    ("stress_p_b", "pfet", 0.42, 0.15, "qb", "stress_p", "psource", "vref"),
-    ("stress_h_a", "pfet_hvt", 0.42, 0.15, "qb", "stress_h", "psource", "vref"),
-    ("stress_h_b", "pfet_hvt", 0.42, 0.15, "qb", "stress_h", "psource", "vref"),
-    ("tap_vref", "ntap", 0, 0, "vref", "", "", "vref"),
-    ("pu_q_a", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
-    ("pu_q_b", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
-    ("tap_cell", "ntap", 0, 0, "cell", "", "", "cell"),
-    ("pu_qb_a", "pfet", 0.42, 0.15, "qb", "q", "cell", "cell"),
-    ("pu_qb_b", "pfet", 0.42, 0.15, "qb", "q", "cell", "cell"),
     ("header", "pfet", 2.0, 0.15, "cell", "vctrl", "vrail", "vrail"),
     ("bypass", "pfet", 0.42, 0.15, "cell", "write_n", "vrail", "vrail"),
     ("tie_vrail", "tie", 0, 0, "vrail", "", "", "vrail"),
     ("write_q", "pfet_lvt", 0.84, 0.35, "q", "write_n", "vrail", "vrail"),
     ("sense_p", "pfet_lvt", 1.26, 0.5, "sense", "q", "vrail", "vrail"),
     ("senseb_p", "pfet_lvt", 1.26, 0.5, "senseb", "qb", "vrail", "vrail"),
+    ("pu_q_a", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
+    ("pu_q_b", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
+    ("tap_cell", "ntap", 0, 0, "cell", "", "", "cell"),
+    ("pu_qb_a", "pfet", 0.42, 0.15, "qb", "q", "cell", "cell"),
+    ("pu_qb_b", "pfet", 0.42, 0.15, "qb", "q", "cell", "cell"),
+    ("stress_p_a", "pfet", 0.42, 0.15, "qb", "stress_p", "psource", "vref"),
+    ("stress_p_b", "pfet", 0.42, 0.15, "qb", "stress_p", "psource", "vref"),
+    ("stress_h_a", "pfet_hvt", 0.42, 0.15, "qb", "stress_h", "psource", "vref"),
+    ("stress_h_b", "pfet_hvt", 0.42, 0.15, "qb", "stress_h", "psource", "vref"),
+    ("cut", "pfet", 0.42, 0.15, "psource", "cut", "vref", "vref"),
+    ("tap_vref", "ntap", 0, 0, "vref", "", "", "vref"),
 ]
 # channel tracks from the n row up; the storage nodes and the sense output sit
 # between quiet nets or nets that move with them, and write and write_n stay at
@@ -54,8 +54,8 @@ CANARY_P = [
 # caps, so each runs between vss, vdd or vref tracks: unshielded, the write_n edges at
 # a release lifted an earlier stress bias by 176 mV and flipped canaries far above
 # their failure voltage.
-CANARY_TRACKS = ["reset", "hold", "write", "write_n", "vss", "stress_n", "vss", "cut",
-                 "sense", "q", "vrail", "qb", "senseb", "vctrl", "cell", "psource", "vdd",
+CANARY_TRACKS = ["reset", "hold", "write", "write_n", "vss", "stress_n", "vss", "sense",
+                 "cut", "q", "vrail", "qb", "vctrl", "senseb", "cell", "psource", "vdd",
                  "stress_p", "vref", "stress_h", "vref"]
 CANARY_GLOBAL = ["vrail", "write", "vss", "stress_n", "vdd", "vref"]
 # per-set nets leave each canary on met3 column lines
