@@ -290,8 +290,11 @@ class RowCell:
         self.width = round((max(used) + 0.9) / 0.1) * 0.1
 
     def stub(self, x, y_from, net, sign):
+        # minimum-width stub between its contact pads, to keep neighbouring stubs apart
         y_track = self.track_y(net)
-        self.draw.box("met1", x - 0.13, y_from - sign * 0.145, x + 0.13, y_track + sign * 0.16)
+        self.draw.box("met1", x - 0.13, y_from - 0.145, x + 0.13, y_from + 0.145)
+        self.draw.box("met1", x - 0.07, y_from, x + 0.07, y_track)
+        self.draw.box("met1", x - 0.13, y_track - 0.16, x + 0.13, y_track + 0.16)
         self.draw.via1(x, y_track)
         self.stubs.setdefault(net, []).append(x)
 
@@ -408,13 +411,17 @@ class RowCell:
             y = self.track_base + index * TRACK
             xs = self.stubs.get(net, [])
             if net in global_nets:
-                x1, x2 = 0, width
+                draw.box("met2", 0, y - 0.14, width, y + 0.14)
             elif xs:
+                # local tracks at minimum width, widened only under their vias
                 ends = xs + list(self.reach.get(net, ()))
-                x1, x2 = min(ends) - 0.19, max(ends) + 0.19
-            else:
-                continue
-            draw.box("met2", x1, y - 0.14, x2, y + 0.14)
+                draw.box("met2", min(ends) - 0.19, y - 0.07, max(ends) + 0.19, y + 0.07)
+                ends = sorted(ends)
+                start = ends[0]
+                for left, right in zip(ends, ends[1:] + [None]):
+                    if right is None or right - left > 0.6:
+                        draw.box("met2", start - 0.19, y - 0.14, left + 0.19, y + 0.14)
+                        start = right
 
         for layer, gap in (("nsdm", 0.38), ("psdm", 0.38), ("lvtn", 0.38), ("hvtp", 0.38), ("npc", 0.27)):
             close(draw, layer, gap)
@@ -541,6 +548,11 @@ def main(path):
     def met2(x1, y, x2):
         draw.box("met2", min(x1, x2) - 0.19, y - 0.14, max(x1, x2) + 0.19, y + 0.14)
 
+    def met2_narrow(x1, y, x2):
+        draw.box("met2", min(x1, x2) - 0.19, y - 0.07, max(x1, x2) + 0.19, y + 0.07)
+        for x in (x1, x2):
+            draw.box("met2", x - 0.19, y - 0.14, x + 0.19, y + 0.14)
+
     def met3(x, y1, y2):
         draw.via2(x, y1)
         draw.via2(x, y2)
@@ -555,8 +567,10 @@ def main(path):
     set_y = 2.0
     failed_nets = ["failed%d_%d" % (s, i) for i in range(BANK_ROWS) for s in range(SETS)]
     failed_y0 = set_y + logic.height + 1.8
-    failed_y = {net: failed_y0 + n * TRACK for n, net in enumerate(failed_nets)}
-    bank_y = failed_y0 + len(failed_nets) * TRACK + 0.8
+    # the failed lines run side by side across the bank, so they are narrow and set apart
+    failed_pitch = 0.56
+    failed_y = {net: failed_y0 + n * failed_pitch for n, net in enumerate(failed_nets)}
+    bank_y = failed_y0 + len(failed_nets) * failed_pitch + 0.8
     bank_w = BANK_COLUMNS * canary.width
 
     # tap channel: the stress taps between vss or vref shields
@@ -670,7 +684,7 @@ def main(path):
     for (x, net) in column_lines:
         set_index, input_index = (int(v) for v in net[6:].split("_"))
         x_in = offset + position[set_index] * logic.width + inputs[input_index]
-        met2(x, failed_y[net], x_in)
+        met2_narrow(x, failed_y[net], x_in)
     set_right = offset + SETS * logic.width
     for y, net in ((set_y, "vss"), (set_y + logic.height, "vrail")):
         draw.box("met1", set_right, y - 0.24, strap_x[net] + 0.2, y + 0.24)
