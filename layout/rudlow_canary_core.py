@@ -13,7 +13,7 @@ CANARY_N = [
     ("hold_b", "nfet", 0.42, 0.15, "hold", "q", "vss"),
     ("stress_n_a", "nfet", 0.64, 0.15, "q", "stress_n", "vss"),
     ("stress_n_b", "nfet", 0.64, 0.15, "q", "stress_n", "vss"),
-    ("sense_n", "nfet_lvt", 0.42, 0.5, "sense", "q", "vss"),
+    ("sense_n", "nfet_lvt", 0.42, 0.15, "sense", "q", "vss"),
     ("pd_q_a", "nfet", 0.64, 0.15, "q", "qb", "vss"),
     ("pg_q_a", "nfet", 0.42, 0.15, "vrail", "vss", "q"),
     ("pg_q_b", "nfet", 0.42, 0.15, "vrail", "vss", "q"),
@@ -23,7 +23,7 @@ CANARY_N = [
     ("pg_qb_b", "nfet", 0.42, 0.15, "vrail", "vss", "qb"),
     ("pd_qb_b", "nfet", 0.64, 0.15, "qb", "q", "vss"),
     ("write_qb", "nfet", 0.42, 0.15, "qb", "write", "vss"),
-    ("senseb_n", "nfet_lvt", 0.42, 0.5, "senseb", "qb", "vss"),
+    ("senseb_n", "nfet_lvt", 0.42, 0.15, "senseb", "qb", "vss"),
 ]
 CANARY_P = [
     ("write_inv_p", "pfet", 0.42, 0.15, "write_n", "write", "vdd", "vdd"),
@@ -33,8 +33,8 @@ CANARY_P = [
     ("bypass", "pfet", 0.42, 0.15, "cell", "write_n", "vrail", "vrail"),
     ("tie_vrail", "tie", 0, 0, "vrail", "", "", "vrail"),
     ("write_q", "pfet_lvt", 0.84, 0.35, "q", "write_n", "vrail", "vrail"),
-    ("sense_p", "pfet_lvt", 1.26, 0.5, "sense", "q", "vrail", "vrail"),
-    ("senseb_p", "pfet_lvt", 1.26, 0.5, "senseb", "qb", "vrail", "vrail"),
+    ("sense_p", "pfet_lvt", 3.0, 0.35, "sense", "q", "vrail", "vrail"),
+    ("senseb_p", "pfet_lvt", 0.42, 0.35, "senseb", "qb", "vrail", "vrail"),
     ("pu_q_a", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
     ("pu_q_b", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
     ("tap_cell", "ntap", 0, 0, "cell", "", "", "cell"),
@@ -96,6 +96,8 @@ MIM_CAPS += [("cap_h%d" % s, "vref", "stress_h%d" % s) for s in range(4, 8)]
 LADDER_UNITS = 80
 LADDER_W = 0.35
 LADDER_L = 36.7
+# units of other lengths, in units
+LADDER_LENGTHS = {58: 0.5, 59: 0.5, 60: 0.5, 61: 0.5, 62: 3}
 LADDER_TAPS = [("vctrl0", 1), ("vctrl1", 3), ("vctrl2", 5), ("stress_n", 6), ("vctrl3", 7),
                ("vctrl4", 9), ("vctrl5", 11), ("vctrl6", 13), ("vctrl7", 15),
                ("stress_h7", 36), ("stress_h6", 40), ("stress_h5", 44), ("stress_p7", 46),
@@ -442,25 +444,38 @@ class Ladder:
     def __init__(self, layout):
         self.cell = layout.create_cell("rudlow_ladder")
         draw = self.draw = Drawing(layout, self.cell)
-        units = LADDER_UNITS
+
+        # a unit of several lengths is drawn as that many units in series, and a half unit
+        # as a unit of half-length strips
+        scales = []
+        last_of = {}
+        for unit in range(1, LADDER_UNITS + 1):
+            length = LADDER_LENGTHS.get(unit, 1)
+            scales += [1] * length if length >= 1 else [length]
+            last_of[unit] = len(scales)
+        self.units = units = len(scales)
         body = round(LADDER_L / 2 / 0.005) * 0.005
         strips = 2 * units
         self.x = [0.8 + c * STRIP_PITCH for c in range(strips)]
         half = LADDER_W / 2
 
-        for x in self.x:
-            draw.box("poly", x - half, -HEAD, x + half, body + HEAD)
-            draw.box("polyres", x - half, 0, x + half, body)
-            draw.box("npc", x - 0.27, -HEAD - 0.095, x + 0.27, body + HEAD + 0.095)
-            for y1, y2 in ((-2.0, 0.0), (body, body + 2.0)):
+        for c, x in enumerate(self.x):
+            scale = scales[abs(self.position(c)) - 1]
+            end = round(body * scale / 0.005) * 0.005
+            draw.box("poly", x - half, -HEAD, x + half, end + HEAD)
+            draw.box("polyres", x - half, 0, x + half, end)
+            draw.box("npc", x - 0.27, -HEAD - 0.095, x + 0.27, end + HEAD + 0.095)
+            for y1, y2 in ((-2.0, 0.0), (end, end + 2.0)):
                 draw.box("licon", x - 0.095, y1, x + 0.095, y2)
-            for y1, y2 in ((-HEAD, 0.08), (body - 0.08, body + HEAD)):
+            for y1, y2 in ((-HEAD, 0.08), (end - 0.08, end + HEAD)):
                 draw.box("li1", x - half, y1, x + half, y2)
-            for y1, y2 in ((-2.05, 0.055), (body - 0.055, body + 2.05)):
+            for y1, y2 in ((-2.05, 0.055), (end - 0.055, end + 2.05)):
                 draw.box("met1", x - 0.13, y1, x + 0.13, y2)
                 y = y1 + 0.15
                 for step in range(6):
                     draw.mcon(x, y + step * 0.36)
+            if end < body:
+                draw.box("met1", x - 0.13, end + 2.0, x + 0.13, body + 2.05)
         draw.box("psdm", self.x[0] - 0.285, -HEAD - 0.11, self.x[-1] + 0.285, body + HEAD + 0.11)
         draw.box("rpm", self.x[0] - 0.635, -HEAD - 0.2, self.x[-1] + 0.635, body + HEAD + 0.2)
 
@@ -486,11 +501,15 @@ class Ladder:
         last = -units if units % 2 == 0 else units
         self.nodes = {"bottom": self.x[self.column(-1)], "top": self.x[self.column(last)]}
         for net, unit in LADDER_TAPS:
-            self.nodes[net] = self.x[self.column(unit if unit % 2 else -unit)]
+            drawn = last_of[unit]
+            self.nodes[net] = self.x[self.column(drawn if drawn % 2 else -drawn)]
         self.width = self.x[-1] + 0.8
 
     def column(self, position):
-        return LADDER_UNITS - abs(position) if position < 0 else LADDER_UNITS - 1 + position
+        return self.units - abs(position) if position < 0 else self.units - 1 + position
+
+    def position(self, column):
+        return column - self.units + 1 if column >= self.units else -(self.units - column)
 
 
 def mim_cap(layout, side):
