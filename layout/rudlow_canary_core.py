@@ -47,16 +47,16 @@ CANARY_P = [
     ("cut", "pfet", 0.42, 0.15, "psource", "cut", "vref", "vref"),
     ("tap_vref", "ntap", 0, 0, "vref", "", "", "vref"),
 ]
-# channel tracks from the n row up; the storage nodes and the sense output sit
-# between quiet nets or nets that move with them, and write and write_n stay at
-# the n end, because their edges kick whatever runs beside them at the end of a write.
-# The stress biases are shared by many canaries and held only by the ladder and their
-# caps, so each runs between vss, vdd or vref tracks: unshielded, the write_n edges at
-# a release lifted an earlier stress bias by 176 mV and flipped canaries far above
+# channel tracks from the n row up. Each storage node has a track beside either row, joined
+# once, so that its many stubs stay short. Write and write_n stay at the n end, away from the
+# storage nodes and the stress biases, because their edges kick whatever runs beside them at
+# the end of a write. The stress biases are shared by many canaries and held only by the
+# ladder and their caps, so each runs between vss, vdd or vref tracks: unshielded, the write_n
+# edges at a release lifted an earlier stress bias by 176 mV and flipped canaries far above
 # their failure voltage.
-CANARY_TRACKS = ["reset", "hold", "write", "write_n", "vss", "stress_n", "vss", "sense",
-                 "cut", "q", "vrail", "qb", "vctrl", "senseb", "cell", "psource", "vdd",
-                 "stress_p", "vref", "stress_h", "vref"]
+CANARY_TRACKS = ["q", "reset", "qb", "hold", "write", "write_n", "vss", "stress_n", "vss",
+                 "sense", "cut", "vrail", "vctrl", "senseb", "cell", "psource", "vdd",
+                 "stress_p", "vref", "stress_h", "vref", "q", "cut", "qb"]
 CANARY_GLOBAL = ["vrail", "write", "vss", "stress_n", "vdd", "vref"]
 # per-set nets leave each canary on met3 column lines
 CANARY_COLUMNS = ["vctrl", "stress_p", "stress_h", "sense"]
@@ -219,6 +219,12 @@ class RowCell:
     def track_y(self, net):
         return self.track_base + self.tracks.index(net) * TRACK
 
+    # a net with two tracks takes the lower one from the n row and the upper one from the p row
+    def index(self, net, row):
+        if row == "n":
+            return self.tracks.index(net)
+        return len(self.tracks) - 1 - self.tracks[::-1].index(net)
+
     def track_ys(self, net):
         return [self.track_base + index * TRACK
                 for index, name in enumerate(self.tracks) if name == net]
@@ -253,7 +259,7 @@ class RowCell:
             if other == net:
                 continue
             low, high = (net, other) if row == "n" else (other, net)
-            if self.tracks.index(high) - self.tracks.index(low) < 2:
+            if self.index(high, "p") - self.index(low, "n") < 2:
                 return False
         return True
 
@@ -285,6 +291,7 @@ class RowCell:
                         slot += 1
                 for o, n in self.stub_slots(device, row, chosen).items():
                     taken.setdefault(slot + o, []).append((row, n))
+                self.taken = taken
                 self.placed.append((row, device, slot, chosen))
                 edge = slot * GRID + self.extent(device)
                 last = device
@@ -293,12 +300,30 @@ class RowCell:
 
     def stub(self, x, y_from, net, sign):
         # minimum-width stub between its contact pads, to keep neighbouring stubs apart
-        y_track = self.track_y(net)
+        index = self.index(net, "n" if sign > 0 else "p")
+        y_track = self.track_base + index * TRACK
         self.draw.box("met1", x - 0.13, y_from - 0.145, x + 0.13, y_from + 0.145)
         self.draw.box("met1", x - 0.07, y_from, x + 0.07, y_track)
         self.draw.box("met1", x - 0.13, y_track - 0.16, x + 0.13, y_track + 0.16)
         self.draw.via1(x, y_track)
-        self.stubs.setdefault(net, []).append(x)
+        self.stubs.setdefault((net, index), []).append(x)
+
+    # joins the two tracks of a net in a grid column that no other net's stub uses
+    def jumper(self, net):
+        low, high = self.index(net, "n"), self.index(net, "p")
+        xs = [x for (name, index), found in self.stubs.items() if name == net for x in found]
+        middle = (min(xs) + max(xs)) / 2
+        free = [slot for slot, entries in self.taken.items()
+                if all(other == net for _, other in entries)]
+        if not free:
+            sys.exit("no free column to join the tracks of %s" % net)
+        x = min(free, key=lambda slot: abs(slot * GRID - middle)) * GRID
+        y1, y2 = self.track_base + low * TRACK, self.track_base + high * TRACK
+        self.draw.box("met1", x - 0.07, y1, x + 0.07, y2)
+        for index, y in ((low, y1), (high, y2)):
+            self.draw.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+            self.draw.via1(x, y)
+            self.stubs.setdefault((net, index), []).append(x)
 
     def draw_cell(self, global_nets):
         draw = self.draw
@@ -407,11 +432,14 @@ class RowCell:
                      max(b[2] for b in boxes), max(b[3] for b in boxes))
 
         # channel tracks
+        for net in sorted(set(self.tracks)):
+            if net and net not in global_nets and self.tracks.count(net) > 1:
+                self.jumper(net)
         for index, net in enumerate(self.tracks):
             if not net:
                 continue
             y = self.track_base + index * TRACK
-            xs = self.stubs.get(net, [])
+            xs = self.stubs.get((net, index), [])
             if net in global_nets:
                 draw.box("met2", 0, y - 0.14, width, y + 0.14)
             elif xs:
