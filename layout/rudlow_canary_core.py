@@ -67,10 +67,10 @@ CANARY_SPREAD = ["write_q", "write_qb", "pd_q_a", "pd_q_b", "pd_qb_a", "pd_qb_b"
                  "sense_n", "sense_p", "senseb_n", "senseb_p"]
 
 SET_N = [
-    ("nor_n0", "nfet_lvt", 3.0, 0.5, "senseb", "failed0", "vss"),
-    ("nor_n1", "nfet_lvt", 3.0, 0.5, "senseb", "failed1", "vss"),
-    ("nor_n2", "nfet_lvt", 3.0, 0.5, "senseb", "failed2", "vss"),
-    ("nor_n3", "nfet_lvt", 3.0, 0.5, "senseb", "failed3", "vss"),
+    ("nor_n0", "nfet_lvt", 6.0, 0.5, "senseb", "failed0", "vss"),
+    ("nor_n1", "nfet_lvt", 6.0, 0.5, "senseb", "failed1", "vss"),
+    ("nor_n2", "nfet_lvt", 6.0, 0.5, "senseb", "failed2", "vss"),
+    ("nor_n3", "nfet_lvt", 6.0, 0.5, "senseb", "failed3", "vss"),
     ("inv_n", "nfet_lvt", 3.0, 0.5, "sense", "senseb", "vss"),
 ]
 SET_P = [
