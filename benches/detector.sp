@@ -55,8 +55,9 @@ xbuf7 detect7 vss vss vdd vdd fail7 sky130_fd_sc_hd__buf_1
 set num_threads=1
 save time v(vdd) v(vrail) v(detect0) v(sense0) v(senseb0) v(xshift0.node_a)
 + v(xcore.xcanary0_0.q) v(xcore.xcanary0_0.qb) v(xcore.failed0_0)
-* the canary may take up to its 35 us flip budget after the write ends, then 10 us to resolve
-tran 0.05u 80u 0 0.2u
+* the drawn core's canary flips about 65 us after the write ends at ss_cold, well over its
+* 35 us budget, and the resolve is timed from that flip, so the run goes on to 150 us
+tran 0.05u 150u 0 0.2u
 
 * set 0, canary 0: its flip is q falling through half the rail after the write ends, because
 * well under its failure voltage q falls as soon as the write ends and qb rises only microseconds

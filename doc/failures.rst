@@ -500,3 +500,83 @@ first shifter). The fail outputs are undefined for that time. The controller ign
 while awake, so the search is not affected, but 115 uA flow for about 40 us at each
 power-up. Not fixed; the bench prints the shifters' figure as ``shifter_settle_us``, and
 it is listed as an open item.
+
+Drawn core flipped at every release
+-----------------------------------
+
+Fixed. On the first drawn core every fall of ``write`` flipped canaries within 0.1 us, sets
+3 to 7 at the release after entry and every set at each later rewrite, with the rail 35 to
+200 mV above their failure voltages (design review X8). Scratch decks on the extraction, at
+tt, found the cause: each canary's ``write_n`` track ran beside the global n-stress bias
+for 22.8 um, 2.69 fF a canary and 86 fF over the bank, so at the release the bias rose from
+461 to 637 mV and stayed up for about 20 us. Moving those capacitors to ground in the
+extracted netlist removed the kick and set 7 held; moving the virtual supplies' coupling to
+the p-stress bias changed nothing. The layout now runs ground shield tracks on both sides of
+every stress bias and keeps the write lines away from them (0.14 fF a canary), and the
+release bench (``benches/release.sp``) holds the drawn core to it at every corner.
+
+Drawn core's detector figure rested on the release kick
+-------------------------------------------------------
+
+Fixed with the canary redesign. Once the kick was gone, the old drawn core resolved its
+canary in 15.9 us at ss_cold against the 10 us row, where it had read 8.71 us: the kick had
+pulled q to ground in 0.14 us, and without it q took 6 us from 0.15 to 0.05 V on the
+extraction's 10 fF a storage node. Even with no wiring on q and qb the old cell read 11.1 us.
+The redesigned canary's schematic now carries the drawn cell's wiring estimate on its
+storage nodes (5 fF) and set inputs (28 fF), its sense pull-up is wide and short (3/0.35 lvt,
+because at l=0.5 it tripped the set line only with q near 50 mV), and the set nor's
+pull-downs are 6 um wide. The detector then resolves in 7.0 us on the schematic and 8.7 us on
+a scratch run of the redrawn core's extraction (ss_cold).
+
+Canary redesign for tracking
+----------------------------
+
+The redesign met four failures before it tracked the tail (``signoff sim`` of
+``canary_sweep``, schematic). A cut-off switch for the p-stress gated from qb starved the
+stress before the cell reached its trip point, so no set failed down to 0.30 V; it is now
+gated from a 1.8 V node. Plain-pfet p-stress alone left set 4 only 17 mV above the tail at
+fs_hot, and hvt-only p-stress 22 mV at ss_cold; the p-stress now mixes both. With the
+storage nodes' wiring estimate raised to 5 fF, set 0 flipped at the 0.30 V code only after
+about 50 us at ss_cold, because only the p-stress charges qb; a smaller unread inverter on qb
+and two more ladder units of p-stress on set 0 brought it to 28 us. The sweep printed
+failure voltages of 295 mV and a met linearity when nothing failed; it now prints no figure
+then.
+
+Canary sweep blind on the extraction
+------------------------------------
+
+Fixed. The sweep built its storage-node names at run time, which signoff does not rewrite to
+the extraction's flat names, so on the drawn core every flip time read 999994 us, every
+bracket was reopened and the search ran twice (1,874 CPU-seconds at tt against 650 on the
+schematic). The sweep now times flips from the set outputs.
+
+Canaries released into the entry undershoot
+-------------------------------------------
+
+Fixed. At ss_cold the canaries were released three edges after the bypass opened, with the
+rail at 0.773 V and still falling to 0.701 V 13 us later (design review X1). The controller
+now holds ``canary_write`` to the fourth edge, and the loop prints the rail at the release
+and its lows after it. A controller test case holds the rail at 650 mV until 25 us after
+the third edge and passes only if the walk, the code and the rewrites match a run without
+the dip; with the release at the third edge it fails.
+
+Sequencer reset without an edge
+-------------------------------
+
+Fixed. The loop sequencer declared ``rst_n`` low, which raises no event, so the controller's
+asynchronous reset never fired and its flops ran from unknown values until the reset
+synchroniser cleared. Once the sleep clock moved into the Icarus image this opened the bypass
+at 107 us instead of 137 us. The sequencer now drives ``rst_n`` low at time zero.
+
+Loop runs over their iteration and memory budgets
+-------------------------------------------------
+
+Not fixed. With the sleep clock made inside the Icarus image (each analog clock edge had
+cost about twenty time points) the old canaries' loop runs took 34,352 to 37,777 iterations
+and the two tt mismatch samples 43,630 and 44,825, against 40,000 (``signoff sim`` of
+``loop``, schematic, before the canary redesign). The redesigned canary core doubles the
+canary's devices, and a scratch run at tt, checkerboard, took 43,008 iterations and held
+2,829 MB (ngspice's figure) against 2.5 GB, because each kit MOSFET instance carries its own
+model copy of about 0.6 MB. The step limit of 0.5 us sets a floor in the quiet stretches and
+the 16 reads take about a third of the points. ``make check`` therefore runs seven
+simulations at once instead of eight.
