@@ -13,7 +13,7 @@ CORE_GDS := $(BUILD)/gds/rudlow_canary_core.gds
 CORE_LVS := $(BUILD)/lvs/rudlow_canary_core.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all loop crossed canary_mc check tests signoff clean
+.PHONY: all loop crossed check tests signoff clean
 
 all: $(RTL_VVP) $(LOOP_VVP) $(CTRL_TB_VVP) $(MARGIN_VVP) $(RETENTION_TB_VVP) $(CORE_GDS) $(CORE_LVS) spice/rudlow_array.spice benches/array_power_up.spice
 
@@ -61,18 +61,12 @@ CROSSED := ff_hot_low,sf_cold_low,sf_cold_high,sf_hot_high,fs_cold_low,fs_cold_h
 crossed: all
 	signoff sim benches/crossed.toml stability startup detector canary_sweep --corner $(CROSSED) --out build/crossed
 
-# canary Monte Carlo for the ladder taps, outside CI
-canary_mc: all
-	signoff sim benches/canary_mc.toml canary_mc --corner tt,ss_cold,ff_hot,sf_hot,fs_hot --samples 2 --out build/canary_mc
-
 tests: all
 	python3 -m pytest -q tests
 
 # every configuration runs whole, and the target fails if any of them failed
-# A loop run holds about 2.8 GB, so at most seven simulations run at once on the 24 GB machine.
-SIGNOFF_JOBS ?= 7
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: tests signoff
 

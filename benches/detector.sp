@@ -54,10 +54,8 @@ xbuf7 detect7 vss vss vdd vdd fail7 sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save time v(vdd) v(vrail) v(detect0) v(sense0) v(senseb0) v(xshift0.node_a)
-+ v(xcore.xcanary0_0.q) v(xcore.xcanary0_0.qb) v(xcore.failed0_0)
-* the drawn core's canary flips about 65 us after the write ends at ss_cold, well over its
-* 35 us budget, and the resolve is timed from that flip, so the run goes on to 150 us
-tran 0.05u 150u 0 0.2u
++ v(xcore.xcanary0_0.q) v(xcore.xcanary0_0.qb)
+tran 0.05u 55u 0 0.2u
 
 * set 0, canary 0: its flip is q falling through half the rail after the write ends, because
 * well under its failure voltage q falls as soon as the write ends and qb rises only microseconds
@@ -69,19 +67,6 @@ let rail_half = v(vrail)[length(time) - 1] / 2
 meas tran flip when v(xcore.xcanary0_0.q)=$&rail_half fall=1 td=30.5u
 meas tran resolve when v(detect0)=$&half rise=1 td=30.5u
 let resolve_us = (resolve - flip) * 1e6
-let flip_us = (flip - 30.505u) * 1e6
-
-* stages after the flip
-let q_sixth = rail_half / 3
-meas tran q_low when v(xcore.xcanary0_0.q)=$&q_sixth fall=1 td=30.5u
-meas tran line when v(xcore.failed0_0)=$&rail_half rise=1 td=30.5u
-meas tran nor when v(senseb0)=$&rail_half fall=1 td=30.5u
-meas tran inverter when v(sense0)=$&rail_half rise=1 td=30.5u
-let q_fall_us = (q_low - flip) * 1e6
-let line_us = (line - flip) * 1e6
-let nor_us = (nor - line) * 1e6
-let inverter_us = (inverter - nor) * 1e6
-let shifter_us = (resolve - inverter) * 1e6
 
 * kick: the largest move of q up or qb down, against the flip,
 * from the shifter's switching node leaving vdd until 1 us after the output crosses
@@ -104,12 +89,6 @@ if kick_qb gt kick_q
 end
 
 echo "resolve_us = $&resolve_us"
-echo "flip_us = $&flip_us"
-echo "q_fall_us = $&q_fall_us"
-echo "line_us = $&line_us"
-echo "nor_us = $&nor_us"
-echo "inverter_us = $&inverter_us"
-echo "shifter_us = $&shifter_us"
 echo "kick_mv = $&kick_mv"
 .endc
 

@@ -16,7 +16,7 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech
                                    "tech", "sky130A.lyp"))
 
 # implants and markers hide the devices at this scale
-hidden = {(93, 44), (94, 20), (95, 20), (86, 20), (66, 13), (125, 44), (78, 44), (235, 4)}
+hidden = {(93, 44), (94, 20), (95, 20), (86, 20), (66, 13), (125, 44), (235, 4)}
 layer = view.begin_layers()
 while not layer.at_end():
     props = layer.current()

@@ -7,70 +7,45 @@ import klayout.db as db
 CANARY_N = [
     ("write_inv_n", "nfet", 0.42, 0.15, "write_n", "write", "vss"),
     ("clear", "nfet", 0.42, 0.15, "sense", "write", "vss"),
-    ("reset_b", "nfet", 0.42, 0.15, "reset", "write", "vss"),
-    ("reset_a", "nfet", 0.42, 0.15, "cut", "write", "reset"),
-    ("hold_a", "nfet", 0.42, 0.15, "cut", "q", "hold"),
-    ("hold_b", "nfet", 0.42, 0.15, "hold", "q", "vss"),
-    ("stress_n_a", "nfet", 0.64, 0.15, "q", "stress_n", "vss"),
-    ("stress_n_b", "nfet", 0.64, 0.15, "q", "stress_n", "vss"),
-    ("sense_n", "nfet_lvt", 0.42, 0.15, "sense", "q", "vss"),
-    ("pd_q_a", "nfet", 0.64, 0.15, "q", "qb", "vss"),
-    ("pg_q_a", "nfet", 0.42, 0.15, "vrail", "vss", "q"),
-    ("pg_q_b", "nfet", 0.42, 0.15, "vrail", "vss", "q"),
-    ("pd_q_b", "nfet", 0.64, 0.15, "q", "qb", "vss"),
-    ("pd_qb_a", "nfet", 0.64, 0.15, "qb", "q", "vss"),
-    ("pg_qb_a", "nfet", 0.42, 0.15, "vrail", "vss", "qb"),
-    ("pg_qb_b", "nfet", 0.42, 0.15, "vrail", "vss", "qb"),
-    ("pd_qb_b", "nfet", 0.64, 0.15, "qb", "q", "vss"),
+    ("sense_n", "nfet_lvt", 0.42, 0.5, "sense", "q", "vss"),
+    ("stress_n", "nfet", 0.42, 1.0, "q", "stress_n", "vss"),
+    ("pd_q", "nfet", 0.64, 0.15, "q", "qb", "vss"),
+    ("pg_q", "nfet", 0.42, 0.15, "vrail", "vss", "q"),
+    ("pg_qb", "nfet", 0.42, 0.15, "vrail", "vss", "qb"),
+    ("pd_qb", "nfet", 0.64, 0.15, "qb", "q", "vss"),
     ("write_qb", "nfet", 0.42, 0.15, "qb", "write", "vss"),
-    ("senseb_n", "nfet_lvt", 0.42, 0.15, "senseb", "qb", "vss"),
+    ("senseb_n", "nfet_lvt", 0.42, 0.5, "senseb", "qb", "vss"),
 ]
 CANARY_P = [
-    ("write_inv_p", "pfet", 0.42, 0.15, "write_n", "write", "vdd", "vdd"),
-    ("release", "pfet", 2.0, 0.15, "cut", "vdd", "vdd", "vdd"),
-    ("tap_vdd", "ntap", 0, 0, "vdd", "", "", "vdd"),
     ("header", "pfet", 2.0, 0.15, "cell", "vctrl", "vrail", "vrail"),
     ("bypass", "pfet", 0.42, 0.15, "cell", "write_n", "vrail", "vrail"),
     ("tie_vrail", "tie", 0, 0, "vrail", "", "", "vrail"),
-    ("write_q", "pfet_lvt", 0.84, 0.35, "q", "write_n", "vrail", "vrail"),
-    ("sense_p", "pfet_lvt", 3.0, 0.35, "sense", "q", "vrail", "vrail"),
-    ("senseb_p", "pfet_lvt", 0.42, 0.35, "senseb", "qb", "vrail", "vrail"),
-    ("pu_q_a", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
-    ("pu_q_b", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
+    ("write_q", "pfet_lvt", 0.42, 0.35, "q", "write_n", "vrail", "vrail"),
+    ("sense_p", "pfet_lvt", 1.26, 0.5, "sense", "q", "vrail", "vrail"),
+    ("senseb_p", "pfet_lvt", 1.26, 0.5, "senseb", "qb", "vrail", "vrail"),
+    ("pu_q", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
     ("tap_cell", "ntap", 0, 0, "cell", "", "", "cell"),
-    ("pu_qb_a", "pfet", 0.42, 0.15, "qb", "q", "cell", "cell"),
-    ("pu_qb_b", "pfet", 0.42, 0.15, "qb", "q", "cell", "cell"),
-    ("stress_p_a", "pfet", 0.42, 0.15, "qb", "stress_p", "psource", "vref"),
-    ("stress_p_b", "pfet", 0.42, 0.15, "qb", "stress_p", "psource", "vref"),
-    ("stress_h_a", "pfet_hvt", 0.42, 0.15, "qb", "stress_h", "psource", "vref"),
-    ("stress_h_b", "pfet_hvt", 0.42, 0.15, "qb", "stress_h", "psource", "vref"),
-    ("cut", "pfet", 0.42, 0.15, "psource", "cut", "vref", "vref"),
-    ("tap_vref", "ntap", 0, 0, "vref", "", "", "vref"),
+    ("pu_qb", "pfet", 0.42, 0.15, "qb", "q", "cell", "cell"),
+    ("stress_p", "pfet", 0.42, 1.0, "qb", "stress_p", "vdd", "vdd"),
+    ("tap_vdd", "ntap", 0, 0, "vdd", "", "", "vdd"),
+    ("write_inv_p", "pfet", 0.42, 0.15, "write_n", "write", "vdd", "vdd"),
 ]
-# channel tracks from the n row up. Each storage node has a track beside either row, joined
-# once, so that its many stubs stay short. Write and write_n stay at the n end, away from the
-# storage nodes and the stress biases, because their edges kick whatever runs beside them at
-# the end of a write. The stress biases are shared by many canaries and held only by the
-# ladder and their caps, so each runs between vss, vdd or vref tracks: unshielded, the write_n
-# edges at a release lifted an earlier stress bias by 176 mV and flipped canaries far above
-# their failure voltage.
-CANARY_TRACKS = ["q", "reset", "qb", "hold", "write", "write_n", "vss", "stress_n", "vss",
-                 "sense", "cut", "vrail", "vctrl", "senseb", "cell", "psource", "vdd",
-                 "stress_p", "vref", "stress_h", "vref", "q", "cut", "qb"]
-CANARY_GLOBAL = ["vrail", "write", "vss", "stress_n", "vdd", "vref"]
-# per-set nets leave each canary on met3 column lines
-CANARY_COLUMNS = ["vctrl", "stress_p", "stress_h", "sense"]
+# channel tracks from the n row up; the storage nodes and the sense output sit
+# between quiet nets or nets that move with them, and write and write_n stay at
+# the far end, because their edges kick the storage nodes at the end of a write
+CANARY_TRACKS = ["write", "write_n", "stress_n", "senseb", "q", "vrail", "qb", "sense",
+                 "vctrl", "cell", "stress_p", "vdd"]
+CANARY_GLOBAL = ["vrail", "write", "stress_n", "stress_p", "vdd"]
 # devices whose drain and gate move apart when the canary is written or flips;
 # their contacts sit a grid step further from the gate to cut the coupling
-CANARY_SPREAD = ["write_q", "write_qb", "pd_q_a", "pd_q_b", "pd_qb_a", "pd_qb_b",
-                 "pu_q_a", "pu_q_b", "pu_qb_a", "pu_qb_b",
+CANARY_SPREAD = ["write_q", "write_qb", "pd_q", "pd_qb", "pu_q", "pu_qb",
                  "sense_n", "sense_p", "senseb_n", "senseb_p"]
 
 SET_N = [
-    ("nor_n0", "nfet_lvt", 6.0, 0.5, "senseb", "failed0", "vss"),
-    ("nor_n1", "nfet_lvt", 6.0, 0.5, "senseb", "failed1", "vss"),
-    ("nor_n2", "nfet_lvt", 6.0, 0.5, "senseb", "failed2", "vss"),
-    ("nor_n3", "nfet_lvt", 6.0, 0.5, "senseb", "failed3", "vss"),
+    ("nor_n0", "nfet_lvt", 3.0, 0.5, "senseb", "failed0", "vss"),
+    ("nor_n1", "nfet_lvt", 3.0, 0.5, "senseb", "failed1", "vss"),
+    ("nor_n2", "nfet_lvt", 3.0, 0.5, "senseb", "failed2", "vss"),
+    ("nor_n3", "nfet_lvt", 3.0, 0.5, "senseb", "failed3", "vss"),
     ("inv_n", "nfet_lvt", 3.0, 0.5, "sense", "senseb", "vss"),
 ]
 SET_P = [
@@ -85,24 +60,30 @@ SET_SPREAD = [device[0] for device in SET_N + SET_P]
 SET_TRACKS = ["senseb", "", "failed0", "", "failed1", "", "failed2", "", "failed3",
               "stack0", "stack1", "stack2", "", "sense"]
 
-# cap_mim_m3_1: name, top plate, bottom plate; the quiet net takes the top plate, so
-# the stress bias on the bottom plate is screened from above
-MIM_SIDE = 10.0
-MIM_CAPS = [("cap_n", "vss", "stress_n")]
-MIM_CAPS += [("cap_p%d" % s, "vref", "stress_p%d" % s) for s in range(8)]
-MIM_CAPS += [("cap_h%d" % s, "vref", "stress_h%d" % s) for s in range(4, 8)]
+REFERENCE_N = [
+    ("diode_n", "nfet", 0.42, 1.0, "bias_n", "bias_n", "vss"),
+    ("diode_mirror", "nfet", 0.42, 1.0, "mirror", "mirror", "vss"),
+    ("mirror", "nfet", 0.42, 1.0, "bias_p", "mirror", "vss"),
+]
+REFERENCE_P = [
+    ("replica_n", "pfet", 0.42, 0.15, "bias_n", "tap_n", "vref", "vref"),
+    ("replica_p", "pfet", 0.42, 0.15, "mirror", "tap_p", "vref", "vref"),
+    ("tie_vref", "tie", 0, 0, "vref", "", "", "vref"),
+    ("diode_p", "pfet", 0.42, 1.0, "bias_p", "bias_p", "vdd", "vdd"),
+    ("tap_vdd", "ntap", 0, 0, "vdd", "", "", "vdd"),
+]
+REFERENCE_TRACKS = ["bias_n", "mirror", "bias_p", "tap_n", "tap_p", "vref", "vdd"]
+
+# cap_mim_m3_1: name, top plate, bottom plate, side
+MIM_CAPS = [("cap_n", "bias_n", "vss", 15.0), ("cap_p", "vdd", "bias_p", 15.0)]
 
 # ladder: equal res_high_po units from bottom (unit 1) to top, taps after the unit named
 LADDER_UNITS = 80
 LADDER_W = 0.35
 LADDER_L = 36.7
-# units of other lengths, in units
-LADDER_LENGTHS = {58: 0.5, 59: 0.5, 60: 0.5, 61: 0.5, 62: 3}
-LADDER_TAPS = [("vctrl0", 1), ("vctrl1", 3), ("vctrl2", 5), ("stress_n", 6), ("vctrl3", 7),
-               ("vctrl4", 9), ("vctrl5", 11), ("vctrl6", 13), ("vctrl7", 15),
-               ("stress_h7", 36), ("stress_h6", 40), ("stress_h5", 44), ("stress_p7", 46),
-               ("stress_h4", 47), ("stress_p6", 50), ("stress_p5", 54), ("stress_p4", 57),
-               ("stress_p3", 58), ("stress_p2", 59), ("stress_p1", 60), ("stress_p0", 61)]
+LADDER_TAPS = [("vctrl0", 6), ("vctrl1", 10), ("vctrl2", 13), ("vctrl3", 16),
+               ("vctrl4", 19), ("vctrl5", 22), ("vctrl6", 25), ("vctrl7", 28),
+               ("tap_n", 53), ("tap_p", 60)]
 
 # bank: 4 rows of 8; canary i of set s sits in row i, and each set's four
 # canaries are point-symmetric about the bank centre
@@ -122,7 +103,7 @@ LAYERS = {
     "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44), "hvtp": (78, 44), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
     "capm": (89, 44), "boundary": (235, 4),
     "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
     "met4.label": (71, 5),
@@ -180,14 +161,6 @@ def close(drawing, layer, gap):
     drawing.replace(layer, region.sized(grow).sized(-grow))
 
 
-def threshold(device):
-    if "lvt" in device[1]:
-        return "lvtn"
-    if "hvt" in device[1]:
-        return "hvtp"
-    return ""
-
-
 def sd_offset(length):
     steps = 1
     while steps * GRID < length / 2 + 0.14:
@@ -219,16 +192,6 @@ class RowCell:
     def track_y(self, net):
         return self.track_base + self.tracks.index(net) * TRACK
 
-    # a net with two tracks takes the lower one from the n row and the upper one from the p row
-    def index(self, net, row):
-        if row == "n":
-            return self.tracks.index(net)
-        return len(self.tracks) - 1 - self.tracks[::-1].index(net)
-
-    def track_ys(self, net):
-        return [self.track_base + index * TRACK
-                for index, name in enumerate(self.tracks) if name == net]
-
     def stub_slots(self, device, row, flip):
         kind, drain, gate, source = device[1], device[4], device[5], device[6]
         rail = "vss" if row == "n" else self.top_rail
@@ -259,7 +222,7 @@ class RowCell:
             if other == net:
                 continue
             low, high = (net, other) if row == "n" else (other, net)
-            if self.index(high, "p") - self.index(low, "n") < 2:
+            if self.tracks.index(high) - self.tracks.index(low) < 2:
                 return False
         return True
 
@@ -275,7 +238,7 @@ class RowCell:
                     gap = 0.27
                     if row == "p" and last[7] != device[7]:
                         gap = 1.63
-                    if threshold(device) != threshold(last):
+                    if ("lvt" in device[1]) != ("lvt" in last[1]):
                         gap = max(gap, 0.7)
                 flips = [False] if device[1] in ("ntap", "tie") else [False, True]
                 slot = 0
@@ -291,7 +254,6 @@ class RowCell:
                         slot += 1
                 for o, n in self.stub_slots(device, row, chosen).items():
                     taken.setdefault(slot + o, []).append((row, n))
-                self.taken = taken
                 self.placed.append((row, device, slot, chosen))
                 edge = slot * GRID + self.extent(device)
                 last = device
@@ -299,31 +261,10 @@ class RowCell:
         self.width = round((max(used) + 0.9) / 0.1) * 0.1
 
     def stub(self, x, y_from, net, sign):
-        # minimum-width stub between its contact pads, to keep neighbouring stubs apart
-        index = self.index(net, "n" if sign > 0 else "p")
-        y_track = self.track_base + index * TRACK
-        self.draw.box("met1", x - 0.13, y_from - 0.145, x + 0.13, y_from + 0.145)
-        self.draw.box("met1", x - 0.07, y_from, x + 0.07, y_track)
-        self.draw.box("met1", x - 0.13, y_track - 0.16, x + 0.13, y_track + 0.16)
+        y_track = self.track_y(net)
+        self.draw.box("met1", x - 0.13, y_from - sign * 0.145, x + 0.13, y_track + sign * 0.16)
         self.draw.via1(x, y_track)
-        self.stubs.setdefault((net, index), []).append(x)
-
-    # joins the two tracks of a net in a grid column that no other net's stub uses
-    def jumper(self, net):
-        low, high = self.index(net, "n"), self.index(net, "p")
-        xs = [x for (name, index), found in self.stubs.items() if name == net for x in found]
-        middle = (min(xs) + max(xs)) / 2
-        free = [slot for slot, entries in self.taken.items()
-                if all(other == net for _, other in entries)]
-        if not free:
-            sys.exit("no free column to join the tracks of %s" % net)
-        x = min(free, key=lambda slot: abs(slot * GRID - middle)) * GRID
-        y1, y2 = self.track_base + low * TRACK, self.track_base + high * TRACK
-        self.draw.box("met1", x - 0.07, y1, x + 0.07, y2)
-        for index, y in ((low, y1), (high, y2)):
-            self.draw.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-            self.draw.via1(x, y)
-            self.stubs.setdefault((net, index), []).append(x)
+        self.stubs.setdefault(net, []).append(x)
 
     def draw_cell(self, global_nets):
         draw = self.draw
@@ -360,9 +301,8 @@ class RowCell:
             draw.box("diff", x - d - 0.145, y1, x + d + 0.145, y2)
             implant = "nsdm" if row == "n" else "psdm"
             draw.box(implant, x - d - 0.27, y1 - sign * 0.125, x + d + 0.27, y2 + sign * 0.125)
-            marker = threshold(device)
-            if marker:
-                draw.box(marker, x - l / 2 - 0.18, y1 - sign * 0.18, x + l / 2 + 0.18, y2 + sign * 0.18)
+            if "lvt" in kind:
+                draw.box("lvtn", x - l / 2 - 0.18, y1 - sign * 0.18, x + l / 2 + 0.18, y2 + sign * 0.18)
             if row == "p":
                 wells.setdefault(device[7], []).append(
                     (x - d - 0.325, y2 - 0.18, x + d + 0.325, y1 + 0.18))
@@ -432,28 +372,21 @@ class RowCell:
                      max(b[2] for b in boxes), max(b[3] for b in boxes))
 
         # channel tracks
-        for net in sorted(set(self.tracks)):
-            if net and net not in global_nets and self.tracks.count(net) > 1:
-                self.jumper(net)
-        for index, net in enumerate(self.tracks):
+        for net in self.tracks:
             if not net:
                 continue
-            y = self.track_base + index * TRACK
-            xs = self.stubs.get((net, index), [])
+            y = self.track_y(net)
+            xs = self.stubs.get(net, [])
             if net in global_nets:
-                draw.box("met2", 0, y - 0.14, width, y + 0.14)
+                x1, x2 = 0, width
             elif xs:
-                # local tracks at minimum width, widened only under their vias
                 ends = xs + list(self.reach.get(net, ()))
-                draw.box("met2", min(ends) - 0.19, y - 0.07, max(ends) + 0.19, y + 0.07)
-                ends = sorted(ends)
-                start = ends[0]
-                for left, right in zip(ends, ends[1:] + [None]):
-                    if right is None or right - left > 0.6:
-                        draw.box("met2", start - 0.19, y - 0.14, left + 0.19, y + 0.14)
-                        start = right
+                x1, x2 = min(ends) - 0.19, max(ends) + 0.19
+            else:
+                continue
+            draw.box("met2", x1, y - 0.14, x2, y + 0.14)
 
-        for layer, gap in (("nsdm", 0.38), ("psdm", 0.38), ("lvtn", 0.38), ("hvtp", 0.38), ("npc", 0.27)):
+        for layer, gap in (("nsdm", 0.38), ("psdm", 0.38), ("lvtn", 0.38), ("npc", 0.27)):
             close(draw, layer, gap)
         draw.box("boundary", 0, 0, width, height)
 
@@ -472,38 +405,25 @@ class Ladder:
     def __init__(self, layout):
         self.cell = layout.create_cell("rudlow_ladder")
         draw = self.draw = Drawing(layout, self.cell)
-
-        # a unit of several lengths is drawn as that many units in series, and a half unit
-        # as a unit of half-length strips
-        scales = []
-        last_of = {}
-        for unit in range(1, LADDER_UNITS + 1):
-            length = LADDER_LENGTHS.get(unit, 1)
-            scales += [1] * length if length >= 1 else [length]
-            last_of[unit] = len(scales)
-        self.units = units = len(scales)
+        units = LADDER_UNITS
         body = round(LADDER_L / 2 / 0.005) * 0.005
         strips = 2 * units
         self.x = [0.8 + c * STRIP_PITCH for c in range(strips)]
         half = LADDER_W / 2
 
-        for c, x in enumerate(self.x):
-            scale = scales[abs(self.position(c)) - 1]
-            end = round(body * scale / 0.005) * 0.005
-            draw.box("poly", x - half, -HEAD, x + half, end + HEAD)
-            draw.box("polyres", x - half, 0, x + half, end)
-            draw.box("npc", x - 0.27, -HEAD - 0.095, x + 0.27, end + HEAD + 0.095)
-            for y1, y2 in ((-2.0, 0.0), (end, end + 2.0)):
+        for x in self.x:
+            draw.box("poly", x - half, -HEAD, x + half, body + HEAD)
+            draw.box("polyres", x - half, 0, x + half, body)
+            draw.box("npc", x - 0.27, -HEAD - 0.095, x + 0.27, body + HEAD + 0.095)
+            for y1, y2 in ((-2.0, 0.0), (body, body + 2.0)):
                 draw.box("licon", x - 0.095, y1, x + 0.095, y2)
-            for y1, y2 in ((-HEAD, 0.08), (end - 0.08, end + HEAD)):
+            for y1, y2 in ((-HEAD, 0.08), (body - 0.08, body + HEAD)):
                 draw.box("li1", x - half, y1, x + half, y2)
-            for y1, y2 in ((-2.05, 0.055), (end - 0.055, end + 2.05)):
+            for y1, y2 in ((-2.05, 0.055), (body - 0.055, body + 2.05)):
                 draw.box("met1", x - 0.13, y1, x + 0.13, y2)
                 y = y1 + 0.15
                 for step in range(6):
                     draw.mcon(x, y + step * 0.36)
-            if end < body:
-                draw.box("met1", x - 0.13, end + 2.0, x + 0.13, body + 2.05)
         draw.box("psdm", self.x[0] - 0.285, -HEAD - 0.11, self.x[-1] + 0.285, body + HEAD + 0.11)
         draw.box("rpm", self.x[0] - 0.635, -HEAD - 0.2, self.x[-1] + 0.635, body + HEAD + 0.2)
 
@@ -529,22 +449,18 @@ class Ladder:
         last = -units if units % 2 == 0 else units
         self.nodes = {"bottom": self.x[self.column(-1)], "top": self.x[self.column(last)]}
         for net, unit in LADDER_TAPS:
-            drawn = last_of[unit]
-            self.nodes[net] = self.x[self.column(drawn if drawn % 2 else -drawn)]
+            self.nodes[net] = self.x[self.column(unit if unit % 2 else -unit)]
         self.width = self.x[-1] + 0.8
 
     def column(self, position):
-        return self.units - abs(position) if position < 0 else self.units - 1 + position
-
-    def position(self, column):
-        return column - self.units + 1 if column >= self.units else -(self.units - column)
+        return LADDER_UNITS - abs(position) if position < 0 else LADDER_UNITS - 1 + position
 
 
-def mim_cap(layout, side):
-    cell = layout.create_cell("rudlow_stress_cap")
+def mim_cap(layout, name, side):
+    cell = layout.create_cell(name)
     draw = Drawing(layout, cell)
     draw.box("capm", 0, 0, side, side)
-    draw.box("met3", -0.14, -0.14, side + 0.14, side + 0.14)
+    draw.box("met3", -2.2, -0.14, side + 0.14, side + 0.14)
     draw.box("met4", 0.2, 0.2, side - 0.2, side - 0.2)
     y = 0.34
     while y < side - 0.4:
@@ -553,6 +469,12 @@ def mim_cap(layout, side):
             draw.square("via3", x + 0.1, y + 0.1, 0.1)
             x += 0.8
         y += 0.8
+    # bottom plate contact
+    draw.box("met4", -2.1, 0.5, -1.2, side / 2)
+    y = 0.7
+    while y < side / 2 - 0.3:
+        draw.square("via3", -1.65, y + 0.1, 0.1)
+        y += 0.5
     return cell
 
 
@@ -562,31 +484,19 @@ def main(path):
     top = layout.create_cell("rudlow_canary_core")
     draw = Drawing(layout, top)
 
-    # column slots over a canary, each stress line between two vref shields
-    slots = []
-    for row in range(BANK_ROWS):
-        slots += ["vref", ("stress_p", row), "vref", ("stress_h", row)]
-    slots.append("vref")
-    slots += [("vctrl", row) for row in range(BANK_ROWS)]
-    slots += [("sense", row) for row in range(BANK_ROWS)]
-    slot_x = {}
-    shield_x = []
-    for k, slot in enumerate(slots):
-        if slot == "vref":
-            shield_x.append(2.0 + k * SLOT)
-        else:
-            slot_x[slot] = 2.0 + k * SLOT
-    reach = {net: [slot_x[(net, row)] for row in range(BANK_ROWS)] for net in CANARY_COLUMNS}
+    slot_x = [2.0 + k * SLOT for k in range(2 * BANK_ROWS)]
     canary = RowCell(layout, "rudlow_canary", CANARY_N, CANARY_P, CANARY_TRACKS, "vrail",
-                     CANARY_GLOBAL, reach, CANARY_SPREAD)
-    if max(slot_x.values()) > canary.width - 1.0:
-        sys.exit("column slots do not fit over the canary")
+                     CANARY_GLOBAL, {"vctrl": slot_x[:BANK_ROWS], "sense": slot_x[BANK_ROWS:]},
+                     CANARY_SPREAD)
     set_ports = ["failed0", "failed1", "failed2", "failed3", "senseb", "sense"]
     set_port_x = {net: 1.2 + k * SLOT + (k > 3) * (k - 3) * SLOT for k, net in enumerate(set_ports)}
     logic = RowCell(layout, "rudlow_canary_set", SET_N, SET_P, SET_TRACKS, "vrail",
                     reach={net: [x] for net, x in set_port_x.items()}, spread=SET_SPREAD)
+    reference = RowCell(layout, "rudlow_canary_reference", REFERENCE_N, REFERENCE_P,
+                        REFERENCE_TRACKS, "vref")
     ladder = Ladder(layout)
-    cap = mim_cap(layout, MIM_SIDE)
+    caps = {name: (mim_cap(layout, name, side), top_net, bottom_net, side)
+            for name, top_net, bottom_net, side in MIM_CAPS}
 
     def place(cell, x, y, mirror=False):
         trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, nm(x), nm(y))
@@ -594,11 +504,6 @@ def main(path):
 
     def met2(x1, y, x2):
         draw.box("met2", min(x1, x2) - 0.19, y - 0.14, max(x1, x2) + 0.19, y + 0.14)
-
-    def met2_narrow(x1, y, x2):
-        draw.box("met2", min(x1, x2) - 0.19, y - 0.07, max(x1, x2) + 0.19, y + 0.07)
-        for x in (x1, x2):
-            draw.box("met2", x - 0.19, y - 0.14, x + 0.19, y + 0.14)
 
     def met3(x, y1, y2):
         draw.via2(x, y1)
@@ -610,32 +515,22 @@ def main(path):
         draw.box("met2", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
         draw.via2(x, y)
 
-    # floorplan, bottom up: outputs, set row, failed channel, bank, tap channel, ladder and caps
+    # floorplan, bottom up: outputs, set row, failed channel, bank, tap channel, ladder
     set_y = 2.0
     failed_nets = ["failed%d_%d" % (s, i) for i in range(BANK_ROWS) for s in range(SETS)]
     failed_y0 = set_y + logic.height + 1.8
-    # the failed lines run side by side across the bank, so they are narrow and set apart
-    failed_pitch = 0.56
-    failed_y = {net: failed_y0 + n * failed_pitch for n, net in enumerate(failed_nets)}
-    bank_y = failed_y0 + len(failed_nets) * failed_pitch + 0.8
+    failed_y = {net: failed_y0 + n * TRACK for n, net in enumerate(failed_nets)}
+    bank_y = failed_y0 + len(failed_nets) * TRACK + 0.8
     bank_w = BANK_COLUMNS * canary.width
-
-    # tap channel: the stress taps between vss or vref shields
-    tap_tracks = ["vss"] + ["vctrl%d" % s for s in range(SETS)] + ["vss", "stress_n", "vss"]
-    for net in ["stress_p%d" % s for s in range(SETS)] + ["stress_h%d" % s for s in range(4, 8)]:
-        tap_tracks += [net, "vref"]
+    tap_nets = ["vss", "vctrl0", "vctrl1", "vctrl2", "vctrl3", "vctrl4", "vctrl5",
+                "vctrl6", "vctrl7", "tap_n", "tap_p", "vref"]
     tap_y0 = bank_y + BANK_ROWS * canary.height + 1.0
-    tap_y = {}
-    tap_all = {}
-    for n, net in enumerate(tap_tracks):
-        tap_y.setdefault(net, tap_y0 + n * TRACK)
-        tap_all.setdefault(net, []).append(tap_y0 + n * TRACK)
-    tap_top = tap_y0 + (len(tap_tracks) - 1) * TRACK
-    ladder_y = tap_top + 0.6 + HEAD
+    tap_y = {net: tap_y0 + n * TRACK for n, net in enumerate(tap_nets)}
+    ladder_y = tap_y0 + len(tap_nets) * TRACK + 0.6 + HEAD
     ladder_x = 0.0
-    strap_nets = ["write", "vrail", "vss", "stress_n", "vdd", "vref"]
+    strap_nets = ["vss", "vrail", "write", "stress_n", "stress_p", "vdd"]
     strap_x = {net: bank_w + 1.0 + n * 1.0 for n, net in enumerate(strap_nets)}
-    strap_points = {net: [] for net in strap_nets}
+    right_x = strap_x["vdd"] + 1.5
 
     # canary bank
     def canary_y(row, net_y):
@@ -650,46 +545,27 @@ def main(path):
             else:
                 place(canary.cell, column * canary.width, base)
         for net in CANARY_GLOBAL:
-            for net_y in canary.track_ys(net):
-                y = canary_y(row, net_y)
-                met2(bank_w, y, strap_x[net])
-                draw.via2(strap_x[net], y)
-                strap_points[net].append(y)
+            y = canary_y(row, canary.track_y(net))
+            met2(bank_w, y, strap_x[net])
+            draw.via2(strap_x[net], y)
     for index in range(BANK_ROWS + 1):
         y = bank_y + index * canary.height
         net = "vrail" if index % 2 else "vss"
         draw.box("met1", bank_w, y - 0.24, strap_x[net] + 0.2, y + 0.24)
         rail_tap(strap_x[net], y)
-        strap_points[net].append(y)
 
-    # column lines: vctrl and the stress biases up to the tap channel, failed down
-    spans = {net: [] for net in tap_y}
+    # column lines: vctrl up to the tap channel, failed down to the failed channel
     column_lines = []
-    blocked = []
     for set_index in range(SETS):
         for canary_index in range(BANK_ROWS):
             column = bank_column(set_index, canary_index)
             row = canary_index
-            nets = {"vctrl": "vctrl%d" % set_index, "stress_p": "stress_p%d" % set_index,
-                    "stress_h": "stress_h%d" % max(set_index, 4)}
-            for local, net in nets.items():
-                x = column * canary.width + slot_x[(local, row)]
-                met3(x, canary_y(row, canary.track_y(local)), tap_y[net])
-                spans[net].append(x)
-                blocked.append(x)
-            x = column * canary.width + slot_x[("sense", row)]
+            x = column * canary.width + slot_x[row]
+            met3(x, canary_y(row, canary.track_y("vctrl")), tap_y["vctrl%d" % set_index])
+            x = column * canary.width + slot_x[BANK_ROWS + row]
             net = "failed%d_%d" % (set_index, canary_index)
             met3(x, canary_y(row, canary.track_y("sense")), failed_y[net])
             column_lines.append((x, net))
-    shield_bottom = min(canary_y(0, y) for y in canary.track_ys("vref"))
-    shield_ys = [canary_y(row, y) for row in range(BANK_ROWS) for y in canary.track_ys("vref")]
-    for column in range(BANK_COLUMNS):
-        for x in shield_x:
-            x += column * canary.width
-            draw.box("met3", x - 0.165, shield_bottom - 0.185, x + 0.165, tap_y["vref"] + 0.185)
-            for y in shield_ys + [tap_y["vref"]]:
-                draw.via2(x, y)
-            blocked.append(x)
 
     # set row: the order that keeps the longest failed line shortest, then
     # shifted until its input lines clear the column lines
@@ -731,14 +607,13 @@ def main(path):
     for (x, net) in column_lines:
         set_index, input_index = (int(v) for v in net[6:].split("_"))
         x_in = offset + position[set_index] * logic.width + inputs[input_index]
-        met2_narrow(x, failed_y[net], x_in)
+        met2(x, failed_y[net], x_in)
     set_right = offset + SETS * logic.width
     for y, net in ((set_y, "vss"), (set_y + logic.height, "vrail")):
         draw.box("met1", set_right, y - 0.24, strap_x[net] + 0.2, y + 0.24)
         rail_tap(strap_x[net], y)
-        strap_points[net].append(y)
 
-    # ladder legs down to the tap channel
+    # ladder and its tap channel
     place(ladder.cell, ladder_x, ladder_y)
     legs = dict(ladder.nodes)
     legs["vss"] = legs.pop("bottom")
@@ -749,50 +624,56 @@ def main(path):
         draw.box("met1", x - 0.13, y - 0.16, x + 0.13, ladder_y - 1.8)
         draw.via1(x, y)
         met2(x, y, x)
+    spans = {net: [legs[net] + ladder_x] for net in tap_nets}
+    for set_index in range(SETS):
+        for canary_index in range(BANK_ROWS):
+            column = bank_column(set_index, canary_index)
+            spans["vctrl%d" % set_index].append(column * canary.width + slot_x[canary_index])
+
+    # references right of the ladder, caps right of the straps
+    strap_points = {net: [] for net in strap_nets}
+    ref_x = ladder_x + ladder.width + 2.0
+    ref_y = tap_y["vref"] + 1.5
+    place(reference.cell, ref_x, ref_y)
+    for net in ("tap_n", "tap_p", "vref"):
+        x = ref_x + min(reference.stubs[net])
+        met3(x, ref_y + reference.track_y(net), tap_y[net])
         spans[net].append(x)
-
-    # stress caps right of the ladder, each fed from below by met3 lines that clear the
-    # column lines and straps: the bottom plate to its tap, the top plate to the shield above it.
-    # The top plate's line keeps 1.34 um from the cap and its plate (capm.11, capm.2b).
-    blocked += [x for net, x in strap_x.items() if net in ("vss", "stress_n", "vref")]
-    cap_y = tap_top + 2.0
-    cap_x = ladder_x + ladder.width + 2.0
-    for name, top_net, bottom_net in MIM_CAPS:
-        while True:
-            feeds = (cap_x + 0.5, cap_x - 1.8)
-            if all(abs(f - b) > 0.75 for f in feeds for b in blocked):
-                break
-            cap_x += 0.1
-        place(cap, cap_x, cap_y)
-        bottom_x, top_x = feeds
-        y = tap_y[bottom_net]
-        draw.via2(bottom_x, y)
-        draw.box("met3", bottom_x - 0.165, y - 0.185, bottom_x + 0.165, cap_y)
-        spans[bottom_net].append(bottom_x)
-        shield = min(v for v in tap_all[top_net] if v > y)
-        draw.via2(top_x, shield)
-        draw.box("met3", top_x - 0.165, shield - 0.185, top_x + 0.165, cap_y + 1.0)
-        draw.box("met3", top_x - 0.19, cap_y + 0.6, top_x + 0.19, cap_y + 1.0)
-        draw.square("via3", top_x, cap_y + 0.8, 0.1)
-        draw.box("met4", top_x - 0.3, cap_y + 0.5, cap_x + 1.0, cap_y + 1.1)
-        spans.setdefault(("shield", shield), []).append(top_x)
-        cap_x += MIM_SIDE + 3.6
-
-    # tap channel tracks; shields run from the ladder to their strap
-    for net in ("vss", "stress_n", "vref"):
-        spans[net].append(strap_x[net])
-        draw.via2(strap_x[net], tap_y[net])
-        strap_points[net].append(tap_y[net])
+    spans["vss"].append(strap_x["vss"])
+    draw.via2(strap_x["vss"], tap_y["vss"])
+    strap_points["vss"].append(tap_y["vss"])
     for net, xs in spans.items():
-        if isinstance(net, str):
-            met2(min(xs), tap_y[net], max(xs))
-    for net in ("vss", "vref"):
-        for y in tap_all[net][1:]:
-            met2(ladder_x + 0.4, y, max([strap_x[net]] + spans.get(("shield", y), [])))
-            draw.via2(strap_x[net], y)
-            strap_points[net].append(y)
+        met2(min(xs), tap_y[net], max(xs))
+    for net, strap in (("bias_n", "stress_n"), ("bias_p", "stress_p"), ("vdd", "vdd")):
+        y = ref_y + reference.track_y(net)
+        met2(strap_x[strap], y, ref_x + min(reference.stubs[net]))
+        draw.via2(strap_x[strap], y)
+        strap_points[strap].append(y)
+    draw.box("met1", ref_x + reference.width, ref_y - 0.24, strap_x["vss"] + 0.2, ref_y + 0.24)
+    rail_tap(strap_x["vss"], ref_y)
+    strap_points["vss"].append(ref_y)
+
+    cap_x = right_x + 2.2 + 1.5
+    cap_y = ref_y
+    for name, (cell, top_net, bottom_net, side) in caps.items():
+        place(cell, cap_x, cap_y)
+        nets = {"top": top_net, "bottom": bottom_net}
+        for plate, y in (("bottom", cap_y + 2.0), ("top", cap_y + side - 2.0)):
+            strap = {"bias_n": "stress_n", "bias_p": "stress_p"}.get(nets[plate], nets[plate])
+            x_end = cap_x - 1.65 if plate == "bottom" else cap_x + 1.0
+            draw.box("met4", strap_x[strap] - 0.2, y - 0.25, x_end, y + 0.25)
+            draw.square("via3", strap_x[strap], y, 0.1)
+            strap_points[strap].append(y)
+        cap_y += side + 2.5
 
     # straps
+    for row in range(BANK_ROWS):
+        for net in CANARY_GLOBAL:
+            strap_points[net].append(canary_y(row, canary.track_y(net)))
+    for index in range(BANK_ROWS + 1):
+        strap_points["vrail" if index % 2 else "vss"].append(bank_y + index * canary.height)
+    strap_points["vss"].append(set_y)
+    strap_points["vrail"].append(set_y + logic.height)
     for net, x in strap_x.items():
         y1, y2 = min(strap_points[net]), max(strap_points[net])
         draw.box("met3", x - 0.2, y1 - 0.3, x + 0.2, y2 + 0.3)
@@ -800,7 +681,7 @@ def main(path):
             draw.label("met3", net, x, y1)
     draw.label("met2", "vref", legs["vref"] + ladder_x, tap_y["vref"])
 
-    for layer in ("via1", "via2", "via3", "met1", "met2", "met3", "met4"):
+    for layer in ("via1", "via2", "via3", "met1", "met2", "met3"):
         draw.replace(layer, draw.region(layer).merged())
     layout.write(path)
 

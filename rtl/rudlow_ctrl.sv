@@ -32,10 +32,8 @@ module rudlow_ctrl (
 
   // Lookout set for each threshold, threshold 7 in the top nibble and 8 for none. It is the
   // lowest set that fails at least 80 mV above the threshold set at every corner of the canary
-  // sweep, and must be set again whenever the canaries change. At fs_hot sets 0 to 4 fail
-  // together and set 7 only 75 mV above them, so set 7 stands for thresholds 0 to 4: the walk
-  // then ends at least 15 mV above the threshold set there, not 20.
-  localparam logic [31:0] LOOKOUT = {4'd8, 4'd8, 4'd8, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7};
+  // sweep, and must be set again whenever the canaries change.
+  localparam logic [31:0] LOOKOUT = {4'd8, 4'd8, 4'd7, 4'd7, 4'd6, 4'd5, 4'd5, 4'd5};
 
   state_t     state;
   logic [1:0] reset_sync;

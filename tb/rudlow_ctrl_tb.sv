@@ -275,8 +275,10 @@ module rudlow_ctrl_tb;
 
   function automatic int lookout_of(input int chosen);
     case (chosen)
-      0, 1, 2, 3, 4: lookout_of = 7;
-      default:       lookout_of = NEVER;
+      0, 1, 2: lookout_of = 5;
+      3:       lookout_of = 6;
+      4, 5:    lookout_of = 7;
+      default: lookout_of = NEVER;
     endcase
   endfunction
 
@@ -629,7 +631,7 @@ module rudlow_ctrl_tb;
     // fs_hot set levels, the smallest lookout margin
     for (chosen = 0; chosen < 2; chosen++) begin
       begin_case($sformatf("fs_hot_threshold_%0d", chosen));
-      set_levels(715, 715, 715, 715, 715, 720, 755, 790);
+      set_levels(670, 675, 685, 705, 730, 765, 805, 850);
       power_up(chosen, 0, 0.0, 0.0);
       enter_sleep(0, entry);
       check_search(chosen, 0, summary);
@@ -725,9 +727,9 @@ module rudlow_ctrl_tb;
     check_search(4, 0, summary);
     check(returns == 1, "no return from code 0");
     results = {results, $sformatf(" code %0d", code)};
-    set_codes(12, 13, 14, 15, 16, 20, 22, 13);
+    set_codes(12, 13, 14, 15, 16, 13, 20, 22);
     power_up(0, 5, 20000.0, 10000.0);
-    latency[lookout_of(0)] = 60000.0;
+    latency[5] = 60000.0;
     enter_sleep(0, entry);
     check_search(0, 5, summary);
     check(returns == 1, "no return after a late lookout");
