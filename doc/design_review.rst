@@ -5,8 +5,9 @@ The plan was reviewed twice before any circuit existed, by reading the specifica
 the plan and working failing cases by hand. Findings R1 to R12 come from the first round
 and were folded into the plan. Findings S1 to S4 come from a second round and were taken
 into the first transistor cut. N1 to N5 come from a review of that cut's changes, V1 to V10
-from a review of the first whole loop, and W1 to W5 from a review of the plan changed after
-it. Status gives what was run at this point. Figures are from schematic simulation.
+from a review of the first whole loop, W1 to W5 from a review of the plan changed after it,
+and X1 to X8 from a review of the corners work. Status gives what was run at this point.
+Figures are from schematic simulation unless a row names the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -185,12 +186,15 @@ simulation. The controller's findings are closed in the RTL and its test. The re
        At about 3.6 uA of rail load the undershoot model gives a rail near 0.62 to 0.67 V,
        within the sets' failure range; a latched flip then parks at ``ceiling``.
      - Hold ``canary_write`` through entry and one more cycle; measure entry at every corner.
-     - ``canary_write`` stays high from the edge at which the bypass opens until three edges
-       later. Controller test ``entry_write_held`` with a 600 mV undershoot (passes). The loop
-       prints ``entry_low_mv``, the lowest rail in the three cycles after the bypass opens. In
-       the CI run of commit cfffccc it is 733 mV at tt, 771 at ss_cold, 852 at ff_hot, 734 at
-       sf_hot and 827 at fs_hot, and 709 to 755 mV in the mismatch samples, above the 0.70 V
-       of the plan. Closed.
+     - ``canary_write`` stays high from the edge at which the bypass opens until four edges
+       later (X1). Controller tests ``entry_write_held`` (600 mV undershoot) and
+       ``undershoot_after_release`` (passes). The loop prints ``entry_low_mv``, the lowest
+       rail while the canaries are held, and ``release_dip_mv``, the lowest rail from the
+       release to the first code step: 700.5 and 848.5 mV at ss_cold, 732.9 and 916.4 at tt,
+       852.2 and 935.2 at ff_hot, 733.9 and 919.0 at sf_hot, 826.9 and 914.8 at fs_hot
+       (``signoff sim`` of ``loop`` on the tree of commit 3c17b8c, pattern 0), so the
+       canaries are released after the rail has turned. Closed on ``release_dip_mv``;
+       ``release_low_mv`` is open with X1.
    * - N5
      - minor
      - The paced descent adds about 1.2 ms over two patterns, so the loop run exceeds its
@@ -235,12 +239,12 @@ plan now carries each fix.
      - Stress per attacked device, 35 us flip budget, taps from a canary Monte Carlo,
        nominal rail 100 mV above the tail.
      - ``canary_sweep`` and ``margin`` at every corner (table "Set 4 against the tail"
-       below). Open (``signoff/pending``). A redesign on the branch canary-tracking, with the
-       stress per attacked device, a p-stress drive per set, the sets read through a nand of
-       the held outputs and taps from a canary Monte Carlo, puts set 4's 99.9% bound 46 to
-       114 mV above the tail at the five corners and resolves the detector in 5.2 us at
-       ss_cold (schematic, ``signoff sim``). The loop has not been run with it and the drawn
-       core is not redrawn for it, so it is kept apart from this tree.
+       below). Open (``canary_tracking``). A redesign with the stress per attacked device, a
+       p-stress drive per set with an hvt share, two bitcells' devices per canary and a
+       cut-off of a flipped canary's stress put set 4 55 to 107 mV above the tail at the five
+       corners and settled one code above it with no read errors in every loop run that
+       ended, but its loop runs reached the bench's 30-minute limit, so it was taken out
+       (design failures, "Tracking canaries miss the loop's time limit").
    * - V3
      - serious
      - Every search walked from code 31 at three cycles a code, and ``start_code`` only set
@@ -341,6 +345,95 @@ One reviewer read the changed plan with its measured figures and worked cases by
      - Lookout per threshold from the five-corner sweep, rewrite on every return to 31.
      - Controller test ``fs_hot_threshold_0`` and ``_1`` (the walk ends at code 21 against
        a failing code of 18) and ``rewrite_on_return`` (passes).
+
+Review of the corners work
+--------------------------
+
+A fresh reviewer ran ``.ci/run`` on a clean clone of commit e4da93d, read the netlists, benches
+and records, and ran scratch copies of the loop with the entry, the release, the detector
+outputs and the pass gate saved. The plan now carries each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - X1
+     - serious
+     - At ss_cold the canaries were released three edges after entry with the rail at
+       0.773 V and still falling to 0.701 V, outside the window of ``entry_low_mv``.
+     - ``canary_write`` held to the fourth edge after the bypass opens; the loop prints the
+       rail at the release (``release_rail_mv``), its low until the code first moves
+       (``release_dip_mv``) and its low until the first paced decision (``release_low_mv``).
+     - Controller test ``undershoot_after_release`` (650 mV until 25 us after the third edge;
+       passes, and fails with the release at the third edge). Loop at every corner (see N4
+       for the figures). ``release_low_mv`` cannot clear the lookout by 20 mV,
+       because its window holds the lookout walk, which ends up to three codes under the
+       lookout by design; ``release_dip_mv`` clears it at every corner. Listed
+       (``release_low``).
+   * - X2
+     - serious
+     - The canary sweep held each level 17 us against the 35 us flip budget, so its failure
+       voltages, the lookout table and the taps rested on a shorter dwell than the loop's.
+     - Each level held 45 us; the lookout table and the taps taken from that sweep.
+     - Open (``canary_sweep_dwell``). A sweep with the 45 us dwell, printing ``dwell_us``
+       and timing flips from the set outputs, was built for the tracking canaries and took
+       about four times its CPU budget; it left the tree with them (design failures,
+       "Tracking canaries miss the loop's time limit"). The sweep in this tree still holds
+       17 us.
+   * - X3
+     - minor
+     - The divider's budget line was taken at the typical rail, and the README's standby
+       figure did not say that it leaves the controller out.
+     - Budget line at the highest parked rail; the README's standby figure holds the analog
+       IP only until the flow's power report exists.
+     - ``standby_current`` at tt; README.
+   * - X4
+     - checked
+     - The Miller network could lift the pass gate above vdd at wake.
+     - None needed.
+     - The reviewer's two scratch runs (2.013 V with vdd at 1.98 V, 1.620 V at 1.62 V).
+   * - X5
+     - minor
+     - The start-up bench loaded the references with an nfet that no block presents and
+       judged node voltages, which admits a factor of five in current.
+     - References loaded with the eight shifters and the OTA; each stage's supply current
+       read through a 0 V source and the reference's and the OTA's judged within 5%.
+     - ``startup`` at the five corners: 1.6 to 6.0 us after the ramp (``signoff sim``). The
+       shifters' own supply current settles only 26 to 55 us after the ramp, through their
+       output inverters' crossing current; it is printed as ``shifter_settle_us`` and
+       listed (``shifter_power_up``).
+   * - X6
+     - blocking
+     - The canary redesign that tracked the tail was kept on a branch and lost.
+     - Every change committed on main.
+     - Every change of this work was committed on main. The tracking canaries were built
+       on main, ran through the loop at every corner, and were taken out again, because
+       their loop runs reached the bench's 30-minute limit (design failures, "Tracking
+       canaries miss the loop's time limit"). Open (``canary_tracking``).
+   * - X7
+     - serious
+     - Loop budgets in seconds follow the machine's load.
+     - Budgets as Newton iterations, CPU seconds beside.
+     - The loop prints ``iterations``, ``cpu_s`` and ``peak_mb`` from ngspice's ``rusage``
+       (``benches/run_usage.py``, with tests on a known log and on garbled, missing, zero
+       and doubled counts). Over 40,000 in some runs; listed (``loop_iteration_budget``).
+   * - X8
+     - blocking
+     - On the drawn core every fall of ``canary_write`` flipped canaries within 0.1 us.
+     - A release bench on the extracted core; shield tracks on the stress biases and the
+       write lines kept away from them.
+     - ``release`` in ``signoff/rudlow_canary_core.toml`` (project row, no set failed, every
+       corner) fails on this core: 3 sets at code 31 (tt). Cause: ``write_n`` couples
+       86 fF into the n-stress bias (design failures, "Drawn core flipped at every
+       release"). With the shields, 0 sets failed at all five corners, but the detector row
+       then read 15.9 us, so that layout was not kept. Open
+       (``rudlow_canary_core:spec:release``, ``drawn_core_detector``). The system benches
+       still simulate the schematic core (``core_in_system_benches``).
 
 Set 4 against the tail
 ----------------------

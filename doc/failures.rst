@@ -504,51 +504,71 @@ it is listed as an open item.
 Drawn core flipped at every release
 -----------------------------------
 
-Fixed. On the first drawn core every fall of ``write`` flipped canaries within 0.1 us, sets
-3 to 7 at the release after entry and every set at each later rewrite, with the rail 35 to
-200 mV above their failure voltages (design review X8). Scratch decks on the extraction, at
-tt, found the cause: each canary's ``write_n`` track ran beside the global n-stress bias
-for 22.8 um, 2.69 fF a canary and 86 fF over the bank, so at the release the bias rose from
-461 to 637 mV and stayed up for about 20 us. Moving those capacitors to ground in the
-extracted netlist removed the kick and set 7 held; moving the virtual supplies' coupling to
-the p-stress bias changed nothing. The layout now runs ground shield tracks on both sides of
-every stress bias and keeps the write lines away from them (0.14 fF a canary), and the
-release bench (``benches/release.sp``) holds the drawn core to it at every corner.
+Not fixed in the drawn core that the product carries. On the drawn core every fall of
+``write`` flipped canaries within 0.1 us, sets 3 to 7 at the release after entry and every
+set at each later rewrite, with the rail 35 to 200 mV above their failure voltages (design
+review X8). Scratch decks on the extraction, at tt, found the cause: each canary's
+``write_n`` track runs beside the global n-stress bias for 22.8 um, 2.69 fF a canary and
+86 fF over the bank, so at the release the bias rose from 461 to 637 mV and stayed up for
+about 20 us. Moving those capacitors to ground in the extracted netlist removed the kick and
+set 7 held; moving the virtual supplies' coupling to the p-stress bias changed nothing. The
+release bench (``benches/release.sp``, a project row of the drawn core's configuration)
+counts the sets that fail in the cycle after a release at code 31 and 40 mV above each set's
+failure voltage; on this core it counts 3 sets at code 31 (tt). A layout with ground shield
+tracks on both sides of the n-stress bias cut the coupling to 0.14 fF a canary and failed no
+set at any of the five corners, but it was not kept, because of the next entry.
 
-Drawn core's detector figure rested on the release kick
--------------------------------------------------------
+Drawn core's detector figure rests on the release kick
+------------------------------------------------------
 
-Fixed with the canary redesign. Once the kick was gone, the old drawn core resolved its
-canary in 15.9 us at ss_cold against the 10 us row, where it had read 8.71 us: the kick had
-pulled q to ground in 0.14 us, and without it q took 6 us from 0.15 to 0.05 V on the
-extraction's 10 fF a storage node. Even with no wiring on q and qb the old cell read 11.1 us.
-The redesigned canary's schematic now carries the drawn cell's wiring estimate on its
-storage nodes (5 fF) and set inputs (28 fF), its sense pull-up is wide and short (3/0.35 lvt,
-because at l=0.5 it tripped the set line only with q near 50 mV), and the set nor's
-pull-downs are 6 um wide. The detector then resolves in 7.0 us on the schematic and 8.7 us on
-a scratch run of the redrawn core's extraction (ss_cold).
+Not fixed. With the shielded layout the drawn core resolved its canary in 15.9 us at
+ss_cold against the 10 us row, where this core reads 8.71 us: the kick pulls q to ground in
+0.14 us, and without it q took 6 us from 0.15 to 0.05 V on the extraction's 10 fF a storage
+node (scratch runs of the detector deck on the extraction). Even with no wiring on q and qb
+this cell read 11.1 us, so the layout alone cannot meet the row, and the detector figure of
+the drawn core in this tree holds only because of the fault that the release bench shows.
+The tracking canaries below met the row on their own drawn core (8.66 us).
 
-Canary redesign for tracking
-----------------------------
+Tracking canaries miss the loop's time limit
+--------------------------------------------
 
-The redesign met four failures before it tracked the tail (``signoff sim`` of
-``canary_sweep``, schematic). A cut-off switch for the p-stress gated from qb starved the
-stress before the cell reached its trip point, so no set failed down to 0.30 V; it is now
-gated from a 1.8 V node. Plain-pfet p-stress alone left set 4 only 17 mV above the tail at
-fs_hot, and hvt-only p-stress 22 mV at ss_cold; the p-stress now mixes both. With the
-storage nodes' wiring estimate raised to 5 fF, set 0 flipped at the 0.30 V code only after
-about 50 us at ss_cold, because only the p-stress charges qb; a smaller unread inverter on qb
-and two more ladder units of p-stress on set 0 brought it to 28 us. The sweep printed
-failure voltages of 295 mV and a met linearity when nothing failed; it now prints no figure
-then.
+Not in this tree. A redesigned canary bank tracked the 32 kb tail: each 6T device as two
+bitcell-size instances, the n-stress two copies of the pull-down on q with its gate on a
+ladder tap (90 mV), the p-stress two plain and two hvt pfets on qb from vref with gates on
+per-set ladder taps (plain taps 21 to 34 units and hvt taps 33 to 44 units under the top),
+and a cut-off that opens a flipped canary's p-stress. Its five-corner sweep (45 us dwell,
+schematic with the drawn cell's wiring estimates) put set 4 at 475, 405, 545, 345 and 715 mV
+at tt, ss_cold, ff_hot, sf_hot and fs_hot, 55 to 107 mV above the tail, with sets in ladder
+order, and its drawn core (57,883 um2) passed DRC, LVS and the detector row (8.66 us, scratch
+run on the extraction). In a ``.ci/run`` on a clean clone of commit 705345e, stopped after the
+loop runs, every loop run that ended settled one code above set 4 with 0 read errors: codes
+9, 8, 12, 3 and 20 (rails 481, 451, 546, 361 and 691 mV) and code 11 (531 mV) in the tt
+mismatch samples, with 2.74 uA of standby current at tt. But the runs took 35,608 to 49,552
+iterations and about 2.8 GB each, and the fs_hot inverse run reached the bench's 30-minute
+limit before its search ended, so the function row would have failed. It also drew 15.8 and
+25.4 uA of standby current at ff_hot and fs_hot, its drawn storage nodes carry 14 fF, so a
+canary flips about 65 us after the write at the 0.30 V code against 35 us, and the release
+row had no value at ss_cold and fs_hot. The product was therefore kept on the earlier canary
+core, and the redesign waits for a loop deck cheap enough to carry it.
 
-Canary sweep blind on the extraction
-------------------------------------
+On the way the redesign met four failures of its own (``signoff sim`` of ``canary_sweep``,
+schematic). A p-stress cut-off gated from qb starved the stress before the cell reached its
+trip point, so no set failed down to 0.30 V; it was gated from a 1.8 V node instead.
+Plain-pfet p-stress alone left set 4 only 17 mV above the tail at fs_hot, and hvt-only
+p-stress 22 mV at ss_cold, so the two were mixed. With 5 fF of storage-node wiring set 0
+flipped at the 0.30 V code only after about 50 us at ss_cold, because only the p-stress
+charges qb; a smaller unread inverter on qb and more p-stress on set 0 brought it to 28 us.
+A sense pull-up at l=0.5 tripped the 28 fF set line only with q near 50 mV; a 3/0.35 pull-up
+brought that stage from 6.6 to 0.9 us.
 
-Fixed. The sweep built its storage-node names at run time, which signoff does not rewrite to
-the extraction's flat names, so on the drawn core every flip time read 999994 us, every
-bracket was reopened and the search ran twice (1,874 CPU-seconds at tt against 650 on the
-schematic). The sweep now times flips from the set outputs.
+Canary sweep blind on an extraction
+-----------------------------------
+
+Not fixed in this tree. The sweep builds its storage-node names at run time, which signoff
+does not rewrite to an extraction's flat names, so on a drawn core every flip time reads
+999994 us, every bracket is reopened and the search runs twice (1,874 CPU-seconds at tt
+against 650 on the schematic). The tracking canaries' sweep timed flips from the set outputs
+instead.
 
 Canaries released into the entry undershoot
 -------------------------------------------
@@ -568,15 +588,11 @@ asynchronous reset never fired and its flops ran from unknown values until the r
 synchroniser cleared. Once the sleep clock moved into the Icarus image this opened the bypass
 at 107 us instead of 137 us. The sequencer now drives ``rst_n`` low at time zero.
 
-Loop runs over their iteration and memory budgets
--------------------------------------------------
+Loop runs over their iteration budget
+-------------------------------------
 
 Not fixed. With the sleep clock made inside the Icarus image (each analog clock edge had
-cost about twenty time points) the old canaries' loop runs took 34,352 to 37,777 iterations
-and the two tt mismatch samples 43,630 and 44,825, against 40,000 (``signoff sim`` of
-``loop``, schematic, before the canary redesign). The redesigned canary core doubles the
-canary's devices, and a scratch run at tt, checkerboard, took 43,008 iterations and held
-2,829 MB (ngspice's figure) against 2.5 GB, because each kit MOSFET instance carries its own
-model copy of about 0.6 MB. The step limit of 0.5 us sets a floor in the quiet stretches and
-the 16 reads take about a third of the points. ``make check`` therefore runs seven
-simulations at once instead of eight.
+cost about twenty time points) the loop runs took 34,352 to 37,777 iterations and the two tt
+mismatch samples 43,630 and 44,825, against 40,000 (``signoff sim`` of ``loop`` on the tree
+of commit 3c17b8c, schematic). The 0.5 us step limit sets a floor in the quiet stretches and
+the 16 reads take about a third of the points.

@@ -31,58 +31,67 @@ device hold the rail on a MIM decoupler. The IP runs from 1.8 V (1.62 to 1.98 V,
 
 ## Results
 
-All figures are from schematic simulation, except the drawn core's detector figure, which
-is from its extracted layout (C only). They come from the `.ci/run` on a clean clone of commit
-cfffccc ("Loop steps limited to 0.5 us ...") (its `spec/table.md`, and the run logs for the
-figures that the table does not hold). `signoff/rudlow.toml` ended in `SIGNOFF OPEN`, with
-every failing row on the open list, and `signoff/rudlow_canary_core.toml` in `SIGNOFF PASS`.
-The whole run took 51 minutes on eight cores, over its 45 (listed in `signoff/pending`). The
-canary core is drawn and passes DRC, LVS, extraction and its detector row in its own
-configuration; the system benches still simulate its schematic.
+All figures are from schematic simulation unless a line names the extracted layout (C
+only). The canary bank, the regulator and their benches are those of commit cfffccc, so the
+block figures come from the `.ci/run` on a clean clone of that commit, where
+`signoff/rudlow.toml` ended in `SIGNOFF OPEN` and `signoff/rudlow_canary_core.toml` in
+`SIGNOFF PASS` in 51 minutes on eight cores. The loop figures come from `signoff sim` runs
+of the loop bench on the tree of commit 3c17b8c, which has this tree's controller, loop deck
+and canaries (eight runs, two at once, on a loaded machine), and the start-up figures from
+`signoff sim` of this tree. The whole `.ci/run` of this tree has not been run; the drawn
+core's configuration now also holds the release row, which is open.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Whole loop settles one step above the threshold set, typical (`function_typical`) | settled = 1 | 1 in both patterns | met |
-| Same, every corner (`function`) | settled = 1 | 1 in all ten runs | met |
-| Checkerboard and inverse held 20 us, read at 1.8 V (`retention`) | 0 errors | 0 in all ten runs | met |
-| Retention with mismatch, two samples at tt (`retention_mismatch`) | 0 errors | 0 in all four runs | met |
-| Settled rail above the 32 kb tail (`margin`) | at least 30 mV | 158 to 373 mV | met |
+| Same, every corner (`function`) | settled = 1 | 1 at every corner (pattern 0; both patterns at tt) | met |
+| Checkerboard and inverse held 20 us, read at 1.8 V (`retention`) | 0 errors | 0 in every run | met |
+| Retention with mismatch, two samples at tt (`retention_mismatch`) | 0 errors | 0 in both samples (pattern 0) | met |
+| Settled rail above the 32 kb tail (`margin`) | at least 30 mV | 158 to 373 mV (CI of cfffccc) | met |
 | Regulator phase margin, 0 and 70 C (`stability`) | at least 45 deg | 66.3 deg worst (tt, 0 C) | met |
-| Self-biased references after a 10 us ramp (`startup`) | at most 20 us | 0.23 us worst (ss_cold) | met |
+| Self-biased references after a 10 us ramp (`startup`) | at most 20 us | 6.0 us worst (ss_cold), branch currents | met |
 | Detector resolves a canary at the 0.30 V code, ss_cold (`detector`) | at most 10 us | 8.30 us | met |
-| Standby current, tt (`standby_current`) | at most 6 uA | 2.99 uA in both patterns | met |
+| Standby current of the analog IP, tt (`standby_current`) | at most 6 uA | 2.99 and 3.01 uA | met |
 | Model and transistors on the same code (`model_agreement`) | 0 | no model yet | open |
 | Logic bench, reset test, OpenROAD flow | 0 / 0 / 0, slack at least 0 | not built yet | open |
-| Detector on the drawn core (`rudlow_canary_core`) | at most 10 us | 8.71 us on the extracted core | met |
+| Detector on the drawn core (`rudlow_canary_core`) | at most 10 us | 8.71 us on the extracted core | met, see below |
+| Release on the drawn core (`rudlow_canary_core`, project row) | 0 sets failed | 3 sets at code 31 (tt, extracted) | open |
 | Settled rail at tt, highest settled rail (stretch) | at most 920 mV | 680 mV at tt, 736 mV highest (fs_hot) | met |
 | Canary linearity (`linearity`, stretch) | at most 10 mV | 11.3 mV at ss_cold, 13.8 at tt, 21 to 28 at the hot corners | unmet |
 
-The detector is timed from the moment the canary's q falls through half the rail (design
-failures, "Detector clock started late"). The loop at each corner, one run per pattern
-(checkerboard / inverse):
+The standby figure holds the analog IP only: the controller runs in Icarus, and its share
+waits for the flow's power report. The detector is timed from the moment the canary's q
+falls through half the rail. On the drawn core that figure holds only because each release
+of `write` kicks the n-stress bias and pulls q down; the release bench shows the same kick
+as three sets failing at code 31, and a layout shielded against it reads 15.9 us (design
+failures, "Drawn core flipped at every release" and the entry after it).
 
-| Corner | Code | Rail (mV) | Read errors | Standby current (uA) | Lowest rail at entry (mV) | CPU time (s) |
-|---|---|---|---|---|---|---|
-| tt | 19 / 19 | 680.2 | 0 / 0 | 2.99 | 733.0 | 1177 / 1201 |
-| ss_cold | 18 / 18 | 646.9 | 0 / 0 | 2.47 | 771.3 | 1181 / 1241 |
-| ff_hot | 19 / 19 | 691.3 | 0 / 0 | 8.19 | 852.2 | 1222 / 1225 |
-| sf_hot | 15 / 15 | 600.4 | 0 / 0 | 2.76 | 733.9 | 1285 / 1261 |
-| fs_hot | 22 / 22 | 736.0 | 0 / 0 | 11.96 | 826.9 | 979 / 948 |
+The loop at each corner, pattern 0 (checkerboard), with the canaries released at the fourth
+edge after entry:
 
-The two mismatch samples at tt park at codes 18 and 20 in both patterns and read every bit
-right (1238 to 1279 CPU-seconds a run). A loop run holds 2.45 GB. The loop's time steps are
-limited to 0.5 us, because with 1 us a single step in mid-search flipped half the array in
-one mismatch sample (design failures, "Checkerboard read half wrong at ff_hot"). Ten of the
-fourteen runs took more than their 20 CPU-minutes, because each iteration cost about a
-quarter more than in the previous CI run (design failures, "Loop runs slower in the CI of
-commit cfffccc").
+| Corner | Code | Rail (mV) | Errors | Standby (uA) | Rail at release (mV) | Low to first step (mV) | Low to first decision (mV) | Iterations | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 19 | 680.2 | 0 | 2.99 | 916.4 | 916.4 | 759.9 | 36,217 | 997 |
+| ss_cold | 18 | 646.9 | 0 | 2.47 | 848.5 | 848.5 | 725.0 | 37,777 | 1038 |
+| ff_hot | 19 | 691.3 | 0 | 8.19 | 935.4 | 935.2 | 772.6 | 36,770 | 1027 |
+| sf_hot | 15 | 600.4 | 0 | 2.75 | 919.0 | 919.0 | 680.1 | 36,963 | 1081 |
+| fs_hot | 22 | 736.0 | 0 | 11.97 | 915.3 | 914.8 | 795.7 | 34,352 | 949 |
+
+The tt inverse pattern parks at 19 with 0 errors and 3.01 uA in 35,789 iterations. The two
+tt mismatch samples park at codes 18 and 20 with 0 errors, in 44,825 and 43,630 iterations,
+over the 40,000 allowed (listed). A run holds 2,450 MB (ngspice's figure). The low to the
+first decision includes the lookout walk, which ends under the lookout set's failure voltage
+by design, so it misses its 20 mV aim (listed, `release_low`); the low to the first step is
+the undershoot that the release waits for.
 
 The margin bench (two mismatch samples a corner) gives the 32 kb tail at 385 and 393 mV at tt,
 345 and 350 at ss_cold, 440 and 448 at ff_hot, 248 and 257 at sf_hot and 599 and 608 at
-fs_hot, with the settled rail 158 to 373 mV above it. The canaries do not yet track the tail,
-which is the next work. At tt the eight canary sets fail at 525, 555, 590, 625, 665, 705, 745
-and 785 mV of rail, and set 4 at 595 to 735 mV over the corners (`canary_sweep` in the same
-run).
+fs_hot, with the settled rail 158 to 373 mV above it (CI of cfffccc). The canaries do not
+track the tail yet. At tt the eight canary sets fail at 525, 555, 590, 625, 665, 705, 745 and
+785 mV of rail, and set 4 at 595 to 735 mV over the corners. A redesign that tracked the
+tail (set 4 55 to 107 mV above it at the five corners) was built and run through the loop,
+and was taken out because its loop runs reached the bench's time limit (design failures,
+"Tracking canaries miss the loop's time limit").
 
 ## Use
 
