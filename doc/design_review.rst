@@ -428,7 +428,7 @@ outputs and the pass gate saved. The plan now carries each fix.
      - A release bench on the extracted core; shield tracks on the stress biases and the
        write lines kept away from them.
      - ``release`` in ``signoff/rudlow_canary_core.toml`` (project row, no set failed, every
-       corner) fails on this core: 3 sets at code 31 (tt). Cause: ``write_n`` couples
+       corner) fails on this core: 3 sets at code 31 at tt, ff_hot and fs_hot, 1 at ss_cold, 8 at sf_hot 40 mV above their failure voltages (``signoff run`` of the drawn core's configuration, tree of commit 121d736). Cause: ``write_n`` couples
        86 fF into the n-stress bias (design failures, "Drawn core flipped at every
        release"). With the shields, 0 sets failed at all five corners, but the detector row
        then read 15.9 us, so that layout was not kept. Open

@@ -514,7 +514,7 @@ about 20 us. Moving those capacitors to ground in the extracted netlist removed 
 set 7 held; moving the virtual supplies' coupling to the p-stress bias changed nothing. The
 release bench (``benches/release.sp``, a project row of the drawn core's configuration)
 counts the sets that fail in the cycle after a release at code 31 and 40 mV above each set's
-failure voltage; on this core it counts 3 sets at code 31 (tt). A layout with ground shield
+failure voltage; on this core it counts 3 sets at code 31 at tt, ff_hot and fs_hot, 1 at ss_cold and 8 at sf_hot (``signoff run`` of the drawn core's configuration on the tree of commit 121d736). A layout with ground shield
 tracks on both sides of the n-stress bias cut the coupling to 0.14 fF a canary and failed no
 set at any of the five corners, but it was not kept, because of the next entry.
 

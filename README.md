@@ -55,7 +55,7 @@ core's configuration now also holds the release row, which is open.
 | Model and transistors on the same code (`model_agreement`) | 0 | no model yet | open |
 | Logic bench, reset test, OpenROAD flow | 0 / 0 / 0, slack at least 0 | not built yet | open |
 | Detector on the drawn core (`rudlow_canary_core`) | at most 10 us | 8.71 us on the extracted core | met, see below |
-| Release on the drawn core (`rudlow_canary_core`, project row) | 0 sets failed | 3 sets at code 31 (tt, extracted) | open |
+| Release on the drawn core (`rudlow_canary_core`, project row) | 0 sets failed | 1 to 8 sets over the corners (extracted) | open |
 | Settled rail at tt, highest settled rail (stretch) | at most 920 mV | 680 mV at tt, 736 mV highest (fs_hot) | met |
 | Canary linearity (`linearity`, stretch) | at most 10 mV | 11.3 mV at ss_cold, 13.8 at tt, 21 to 28 at the hot corners | unmet |
 
@@ -63,7 +63,7 @@ The standby figure holds the analog IP only: the controller runs in Icarus, and 
 waits for the flow's power report. The detector is timed from the moment the canary's q
 falls through half the rail. On the drawn core that figure holds only because each release
 of `write` kicks the n-stress bias and pulls q down; the release bench shows the same kick
-as three sets failing at code 31, and a layout shielded against it reads 15.9 us (design
+as sets failing after a release, 3 at code 31 at tt, ff_hot and fs_hot, 1 at ss_cold and all 8 at sf_hot 40 mV above their failure voltages (`signoff run` of the drawn core's configuration on the tree of commit 121d736, where it ends in `SIGNOFF OPEN` with DRC, LVS, extraction, the detector row at 8.71 us and the layout fault met), and a layout shielded against it reads 15.9 us (design
 failures, "Drawn core flipped at every release" and the entry after it).
 
 The loop at each corner, pattern 0 (checkerboard), with the canaries released at the fourth
