@@ -549,7 +549,8 @@ limit before its search ended, so the function row would have failed. It also dr
 25.4 uA of standby current at ff_hot and fs_hot, its drawn storage nodes carry 14 fF, so a
 canary flips about 65 us after the write at the 0.30 V code against 35 us, and the release
 row had no value at ss_cold and fs_hot. The product was therefore kept on the earlier canary
-core, and the redesign waits for a loop deck cheap enough to carry it.
+core, and the redesign waits for a loop deck cheap enough to carry it. Its netlists, benches
+and drawn core stand in the history at commit 705345e.
 
 On the way the redesign met four failures of its own (``signoff sim`` of ``canary_sweep``,
 schematic). A p-stress cut-off gated from qb starved the stress before the cell reached its
