@@ -77,7 +77,7 @@ edge after entry:
 | sf_hot | 15 | 600.4 | 0 | 2.75 | 919.0 | 919.0 | 680.1 | 36,963 | 1081 |
 | fs_hot | 22 | 736.0 | 0 | 11.97 | 915.3 | 914.8 | 795.7 | 34,352 | 949 |
 
-The tt inverse pattern parks at 19 with 0 errors and 3.01 uA in 35,789 iterations. The two
+A `signoff sim` of the tt checkerboard on the tree of commit 5ceff4b gave the same figures (36,217 iterations, 983 CPU-seconds). The tt inverse pattern parks at 19 with 0 errors and 3.01 uA in 35,789 iterations. The two
 tt mismatch samples park at codes 18 and 20 with 0 errors, in 44,825 and 43,630 iterations,
 over the 40,000 allowed (listed). A run holds 2,450 MB (ngspice's figure). The low to the
 first decision includes the lookout walk, which ends under the lookout set's failure voltage
