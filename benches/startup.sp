@@ -72,25 +72,14 @@ save v(vdd) i(vsense_bias) i(vsense_ota) i(vsense_shift0) i(vsense_shift1) i(vse
 + i(vsense_shift3) i(vsense_shift4) i(vsense_shift5) i(vsense_shift6) i(vsense_shift7)
 tran 20n 100u 0 50n
 
-* supply currents of the reference and the ten stages it biases, each positive out of vdd
-let branch_bias = i(vsense_bias)
-let branch_ota = i(vsense_ota)
-let branch_shift0 = i(vsense_shift0)
-let branch_shift1 = i(vsense_shift1)
-let branch_shift2 = i(vsense_shift2)
-let branch_shift3 = i(vsense_shift3)
-let branch_shift4 = i(vsense_shift4)
-let branch_shift5 = i(vsense_shift5)
-let branch_shift6 = i(vsense_shift6)
-let branch_shift7 = i(vsense_shift7)
-
 * last instant at which a branch lies outside 5% of its value at the end of the run, for
 * the reference's own branches and the ota's, which it mirrors; a branch that ends under
 * 1 nA means a reference that never started, which fails outright
 let last = length(time) - 1
 let starved = 0
+* the supply currents of the reference and the ten stages it biases, each positive out of vdd
 foreach branch bias ota shift0 shift1 shift2 shift3 shift4 shift5 shift6 shift7
-  let current = branch_$branch
+  let current = i(vsense_$branch)
   let final = current[last]
   if final lt 1n
     let starved = 1
