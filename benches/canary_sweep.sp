@@ -39,21 +39,21 @@ xcore vref vrail write
 .control
 set num_threads=1
 
-* name pieces, since ngspice cannot end a substitution against an underscore or a dot
-set under = _
-set dotq = .q
-set dotqb = .qb
+* name pieces, since ngspice cannot end a substitution against an underscore
 set unit_mv = _mv
 set unit_us = _us
 
 * search state, kept in the const plot across trials
-* a trial writes every canary at level + 5 mV, steps the rail to level and holds 17 us;
-* a set has failed when its sense output then ends above its senseb output
+* a trial writes every canary at level + 5 mV, steps the rail to level and holds it for the dwell,
+* the time that the loop leaves between one-code settling and its deciding sample; a set has
+* failed when its sense output then ends above its senseb output
 setplot const
+let dwell = 45e-6
+let stop = 7e-6 + dwell
 let grid = 0.005
 let level_top = 0.91
 let level_bottom = 0.30
-let coarse = 0.04
+let coarse = 0.08
 let fails_at = vector(8) * 0 + level_bottom - grid
 let passes_at = vector(8) * 0 + level_top + grid
 let failed = vector(8) * 0
@@ -63,7 +63,7 @@ let vctrl = vector(8) * 0
 let trials = 0
 let retries = 0
 let mode = 0
-let level = level_top
+let level = level_top - 0.04
 let previous = level_top
 let attempt = 0
 let set_zero = 0
@@ -71,28 +71,15 @@ let pick = 0
 let confirmed = vector(8) * 0
 let reopened = 0
 let k = 0
+let j = 0
+let flipruns = 0
 
 save time v(vrail) sense0 sense1 sense2 sense3 sense4 sense5 sense6 sense7
 + senseb0 senseb1 senseb2 senseb3 senseb4 senseb5 senseb6 senseb7
 + xcore.vctrl0 xcore.vctrl1 xcore.vctrl2 xcore.vctrl3 xcore.vctrl4 xcore.vctrl5 xcore.vctrl6 xcore.vctrl7
-+ xcore.xcanary0_0.q xcore.xcanary0_0.qb xcore.xcanary0_1.q xcore.xcanary0_1.qb
-+ xcore.xcanary0_2.q xcore.xcanary0_2.qb xcore.xcanary0_3.q xcore.xcanary0_3.qb
-+ xcore.xcanary1_0.q xcore.xcanary1_0.qb xcore.xcanary1_1.q xcore.xcanary1_1.qb
-+ xcore.xcanary1_2.q xcore.xcanary1_2.qb xcore.xcanary1_3.q xcore.xcanary1_3.qb
-+ xcore.xcanary2_0.q xcore.xcanary2_0.qb xcore.xcanary2_1.q xcore.xcanary2_1.qb
-+ xcore.xcanary2_2.q xcore.xcanary2_2.qb xcore.xcanary2_3.q xcore.xcanary2_3.qb
-+ xcore.xcanary3_0.q xcore.xcanary3_0.qb xcore.xcanary3_1.q xcore.xcanary3_1.qb
-+ xcore.xcanary3_2.q xcore.xcanary3_2.qb xcore.xcanary3_3.q xcore.xcanary3_3.qb
-+ xcore.xcanary4_0.q xcore.xcanary4_0.qb xcore.xcanary4_1.q xcore.xcanary4_1.qb
-+ xcore.xcanary4_2.q xcore.xcanary4_2.qb xcore.xcanary4_3.q xcore.xcanary4_3.qb
-+ xcore.xcanary5_0.q xcore.xcanary5_0.qb xcore.xcanary5_1.q xcore.xcanary5_1.qb
-+ xcore.xcanary5_2.q xcore.xcanary5_2.qb xcore.xcanary5_3.q xcore.xcanary5_3.qb
-+ xcore.xcanary6_0.q xcore.xcanary6_0.qb xcore.xcanary6_1.q xcore.xcanary6_1.qb
-+ xcore.xcanary6_2.q xcore.xcanary6_2.qb xcore.xcanary6_3.q xcore.xcanary6_3.qb
-+ xcore.xcanary7_0.q xcore.xcanary7_0.qb xcore.xcanary7_1.q xcore.xcanary7_1.qb
-+ xcore.xcanary7_2.q xcore.xcanary7_2.qb xcore.xcanary7_3.q xcore.xcanary7_3.qb
 
-* coarse steps 40 mV apart, then halve each set's bracket to the 5 mV grid
+* coarse steps 80 mV apart from 0.87 V, then halve the brackets to the 5 mV grid; a trial
+* narrows the bracket of every set that contains its level
 * a trial whose failures are out of ladder order is run again with finer time steps
 * a set that then does not flip 20 mV under its failure voltage had a false failure:
 * its bracket is opened down to the bottom and searched again, once
@@ -122,9 +109,9 @@ while round lt 2
       let const.attempt = 0
       while attempt lt 2
         if attempt eq 0
-          tran 0.1u 23u 0 0.5u
+          tran 0.1u $&stop 0 0.5u
         else
-          tran 0.02u 23u 0 0.1u
+          tran 0.02u $&stop 0 0.1u
         end
         let last = length(time) - 1
         let k = 0
@@ -164,6 +151,9 @@ while round lt 2
       let const.fails_at = new_fails
       let const.passes_at = new_passes
       let const.trials = const.trials + 1
+      let shown = level * 1000
+      let pattern = const.failed
+      echo "trial at $&shown mV, failed sets 0 to 7: $&pattern"
       let const.set_zero = const.failed[0]
       destroy all
       if const.mode eq 0
@@ -179,7 +169,9 @@ while round lt 2
   end
 
 * flip time: write at the lowest level that held, step to 20 mV under the failure voltage,
-* time from the start of the step to the first storage-node crossing in the set
+* time from the start of the step until the set's sense output crosses above its senseb; sets
+* with the same bracket share one run. The set outputs are read in place of the storage nodes,
+* because names built at run time inside the core are not rewritten on a flat extraction.
   let vfail = fails_at
   let const.reopened = 0
   let k = 0
@@ -188,29 +180,32 @@ while round lt 2
       let const.previous = const.passes_at[k]
       let const.level = const.vfail[k] - 0.02
       alter @vrail[pwl] = [ 0 $&previous 6u $&previous 7u $&level ]
-      tran 0.1u 23u 0 0.5u
-      let first = 1
-      let i = 0
-      while i lt 4
-        let swing = v(xcore.xcanary$&k$under$&i$dotq) - v(xcore.xcanary$&k$under$&i$dotqb)
-        let flipped = (time gt 6u) * (swing lt 0)
-        let crossing = vecmin(time + (1 - flipped))
-        if crossing lt first
-          let first = crossing
+      tran 0.1u $&stop 0 0.5u
+      let const.j = k
+      while const.j lt 8
+        let same = abs(const.vfail[j] - const.vfail[k]) lt 0.5 * grid
+        let same = same * (abs(const.passes_at[j] - const.passes_at[k]) lt 0.5 * grid)
+        if const.confirmed[j] eq 0
+          if same gt 0
+            let swing = v(sense$&j) - v(senseb$&j)
+            let flipped = (time gt 6u) * (swing gt 0)
+            let first = vecmin(time + (1 - flipped))
+            let const.tflip[j] = (first - 6u) * 1e6
+            if const.tflip[j] lt const.dwell * 1e6
+              let const.confirmed[j] = 1
+            else
+              if const.round eq 0
+                let const.passes_at[j] = const.level
+                let const.fails_at[j] = level_bottom - grid
+                let const.reopened = 1
+              end
+            end
+            let const.flipruns = const.flipruns + (j eq k)
+          end
         end
-        let i = i + 1
+        let const.j = j + 1
       end
-      let const.tflip[k] = (first - 6u) * 1e6
       destroy all
-      if const.tflip[k] lt 17
-        let const.confirmed[k] = 1
-      else
-        if const.round eq 0
-          let const.passes_at[k] = const.level
-          let const.fails_at[k] = level_bottom - grid
-          let const.reopened = 1
-        end
-      end
     end
     let const.k = k + 1
   end
@@ -219,6 +214,16 @@ while round lt 2
     let const.round = 2
   end
   let const.mode = 1
+end
+
+* a set that held down to the bottom has no failure voltage in the DAC's range
+let unfailed = 0
+let k = 0
+while k lt 8
+  if vfail[k] lt level_bottom
+    let unfailed = unfailed + 1
+  end
+  let k = k + 1
 end
 
 * linearity: worst distance from the least-squares line of failure voltage on header gate voltage
@@ -239,7 +244,11 @@ end
 let k = 0
 while k lt 8
   let value = vfail[k] * 1000
-  echo "vfail$&k$unit_mv = $&value"
+  if vfail[k] lt level_bottom
+    echo "set $&k held down to the bottom of the search; no vfail$&k$unit_mv"
+  else
+    echo "vfail$&k$unit_mv = $&value"
+  end
   let k = k + 1
 end
 let k = 0
@@ -249,9 +258,17 @@ while k lt 8
   let k = k + 1
 end
 echo "tflip_worst_us = $&worst"
-echo "linearity_mv = $&linearity"
+let dwell_us = dwell * 1e6
+echo "dwell_us = $&dwell_us"
+if unfailed eq 0
+  echo "linearity_mv = $&linearity"
+else
+  echo "$&unfailed sets held down to the bottom; no linearity_mv"
+end
 echo "trials = $&trials"
 echo "retries = $&retries"
+echo "flip_runs = $&flipruns"
+rusage cputime totiter
 .endc
 
 .end

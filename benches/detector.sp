@@ -5,7 +5,7 @@
 .include ../spice/rudlow_bias.spice
 .include ../spice/rudlow_decoupler.spice
 
-.param vdd=1.8 vref=1.2 rail=0.30
+.param vdd=1.8 vref=1.2 rail=0
 
 * tolerances as in the canary sweep, for storage nodes that carry picoamperes
 .options klu reltol=1e-4 abstol=1e-15 chgtol=1e-16 trtol=2
@@ -16,8 +16,10 @@ vss vss 0 0
 vref vref_source 0 {vref}
 rref vref_source vref 1k
 
-* rail held at a code, 0.30 V unless a corner sets rail, by a regulator-like source onto the decoupler
-vrail rail_source 0 {rail}
+* rail held at the code-0 level of the corner's own reference, unless a corner sets rail, by a
+* regulator-like source onto the decoupler: DAC tap 15 of 90 times the regulator's gain of 1.5
+* is a quarter of vref
+vrail rail_source 0 {rail > 0 ? rail : vref / 4}
 rrail rail_source vrail 2k
 xdecoupler vrail vss rudlow_decoupler
 
@@ -55,7 +57,8 @@ xbuf7 detect7 vss vss vdd vdd fail7 sky130_fd_sc_hd__buf_1
 set num_threads=1
 save time v(vdd) v(vrail) v(detect0) v(sense0) v(senseb0) v(xshift0.node_a)
 + v(xcore.xcanary0_0.q) v(xcore.xcanary0_0.qb)
-tran 0.05u 55u 0 0.2u
+* 70 us after the write, for the crossings where only a weak n-stress lowers q
+tran 0.05u 100u 0 0.2u
 
 * set 0, canary 0: its flip is q falling through half the rail after the write ends, because
 * well under its failure voltage q falls as soon as the write ends and qb rises only microseconds

@@ -58,8 +58,10 @@ let held_by = vector(8) * 0
 * the margin above it is the tighter for it: on the extracted core, set 4 read failed at
 * 659 and 579 mV at tt and ss_cold, where the schematic's sweep gives 665 and 635 mV.
 * The run stops when set 0, the lowest, has failed.
+* Steps are held to 0.25 us, because in one step of 0.5 us at ff_hot five idle sets landed in
+* their other state 200 mV above their failure voltages.
 stop when v(sense0) > v(senseb0)
-tran 0.1u 371u 0 0.5u
+tran 0.1u 371u 0 0.25u
 delete all
 let supply = v(vdd)[0]
 let release = cycle
@@ -122,7 +124,7 @@ if code31_failed + unknown eq 0
   end
   alter @vrail[pwl] = rail
   alter @vwrite[pwl] = drive
-  tran 0.1u 977u 0 0.5u
+  tran 0.1u 977u 0 0.25u
 
 * each release is judged on the set at that level and on every lower set, which stands
 * further above its own failure voltage

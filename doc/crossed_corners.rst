@@ -6,13 +6,13 @@ once at the crossings that the specification's ranges allow: fast process at 70 
 supply, both skews at both supplies and both temperatures, and the resistors and capacitors
 skewed against the transistors. The corners are in ``benches/crossed.toml`` and ``make
 crossed`` runs them (``stability``, ``startup``, ``detector`` and ``canary_sweep``); CI does
-not. The figures below are from schematic simulation. The phase margin, start-up and canary
-columns are from that run on the tree of commit be616c1. The detector column is from a later
-run of the detector alone on the tree of commit 8333c33, after the set logic was resized
-(design failures, "Set outputs misread at the 0.30 V code at crossed corners"), which holds
-the rail at the 0.30 V code and at the 0.50 V code at the fs crossings. The stability bench sets its own temperatures (0 and
-70 C) at each corner, so its figures for two corners that differ only in temperature are the
-same.
+not. The phase margin, start-up and canary columns are from schematic simulation on the
+tree of commit be616c1, with the schematic canary core. The detector column is from
+``signoff sim`` of the detector alone at the crossings on this tree, with the drawn core's
+C-only extraction, which holds the rail at the code-0 level of the corner's reference (0.30 V
+at a 1.2 V reference) and at the 0.50 V code at the fs crossings. The stability bench sets its
+own temperatures (0 and 70 C) at each corner, so its figures for two corners that differ only
+in temperature are the same.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ same.
      - ff, 1.62 V, 70 C, low
      - 66.9
      - 0
-     - 0.11
+     - none
      - 565 / 685 / 810
      - 0.36
      - 22.4
@@ -37,7 +37,7 @@ same.
      - sf, 1.62 V, 0 C
      - 66.8
      - 0.23
-     - 13.5
+     - 10.05
      - 455 / 605 / 700
      - 10.0
      - 7.6
@@ -45,7 +45,7 @@ same.
      - sf, 1.98 V, 0 C
      - 66.9
      - 0
-     - 13.7
+     - 10.31
      - 455 / 605 / 700
      - 17.0
      - 7.9
@@ -53,7 +53,7 @@ same.
      - sf, 1.98 V, 70 C
      - 66.9
      - 0
-     - 0.52
+     - 0.33
      - 475 / 595 / 710
      - 1.31
      - 20.6
@@ -61,7 +61,7 @@ same.
      - fs, 1.62 V, 0 C
      - 81.4
      - 0
-     - 0.03 (0.50 V)
+     - -0.31 (0.50 V)
      - 625 / 745 / 870
      - 1.09
      - 24.0
@@ -69,7 +69,7 @@ same.
      - fs, 1.98 V, 0 C
      - 81.4
      - 0
-     - 0.03 (0.50 V)
+     - -0.32 (0.50 V)
      - 625 / 745 / 870
      - 1.06
      - 24.0
@@ -77,7 +77,7 @@ same.
      - fs, 1.62 V, 70 C
      - 81.4
      - 0
-     - 0.02 (0.50 V)
+     - 0.00 (0.50 V)
      - 665 / 730 / 850
      - 0.38
      - 27.1
@@ -85,7 +85,7 @@ same.
      - ff, 1.98 V, 70 C, high
      - 74.4
      - 0
-     - 0.12
+     - none
      - 565 / 685 / 810
      - 0.72
      - 22.0
@@ -93,7 +93,7 @@ same.
      - ss, 1.62 V, 0 C, low
      - 61.7
      - 0
-     - 8.31
+     - 7.87
      - 485 / 640 / 765
      - 12.7
      - 11.0
@@ -103,13 +103,12 @@ stays above 45 degrees, the references start, and the sets fail in ladder order 
 flip within the 35 us budget. The rail error at code 31 is 18 mV at the corners with a 2%
 reference, as the reference itself gives.
 
-The detector resolves at every crossing. Its chain has two pull-up edges on the rail, so it
-is slowest where the pfet is slow and cold: at sf, 0 C it takes 13.5 and 13.7 us, over the
-10 us that the specification allows at ss_cold, and this stays open in ``signoff/pending``
-(project row ``crossed_detector`` of ``benches/crossed.toml``). A canary there flips within
-17 us, so a failure still reaches the controller before its decision. At fs every set fails
-above 0.6 V and the rail never comes down to the lowest codes, and at 0.30 V an lvt pfet with
-no gate drive leaks more there than an lvt nfet carries fully on, so the set logic cannot
-read a held set. The detector is therefore held at the 0.50 V code at the fs crossings, where
-it reads correctly. The earlier set logic gave no value at seven crossings (design failures,
-"Set outputs misread at the 0.30 V code at crossed corners").
+At sf, 0 C the detector takes 10.05 and 10.31 us, over the 10 us that the specification
+allows at ss_cold, because there only a weak n-stress lowers q and the chain's pull-up edges
+are slowest. At ff, 70 C it gives no value at the 0.30 V code, because the set output already
+reads failed while the canaries are held: the short lvt pull-ups of the set logic leak more
+than its pull-downs conduct at 0.30 V there. Every set fails above 0.57 V at ff_hot, so the
+rail never comes down to that code at the ff corners. At fs every set fails above 0.6 V, and
+the detector is held at the 0.50 V code, where it reads correctly; its output there rises
+before q has fallen through half the rail, hence the negative figures. Both misses stay open
+in ``signoff/pending`` (project row ``crossed_detector`` of ``benches/crossed.toml``).

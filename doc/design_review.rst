@@ -25,7 +25,11 @@ Figures are from schematic simulation unless a row names the extraction.
      - Stress devices on both storage nodes, biased from replicas of the pull-up, and a
        pfet that shorts the header during the rewrite.
      - ``canary_sweep`` prints each set's flip time 20 mV under its failure voltage at the
-       five corners. Worst flip times from ``signoff sim`` runs of the sweep: tt 1.13 us, ss_cold 12.57 us (set 7, over the 12 us budget), ff_hot 0.39 us, sf_hot 1.32 us, fs_hot 0.36 us. Open at ss_cold.
+       five corners, read at the set outputs of the drawn core's extraction. Worst flip times
+       (``signoff sim``, this tree): tt 2.43 us, ss_cold 30.6 us (set 7), ff_hot 0.69 us,
+       sf_hot 3.10 us, fs_hot 0.35 us, within the plan's 35 us. At ss_cold the failure is
+       soft: set 4 reads failed 196 us after a release 17 mV above its sweep level (listed,
+       ``ss_cold_soft_failure``).
    * - R2
      - blocking
      - At fs_hot the header and the cell leakage both follow the pfet, so the sets barely
@@ -65,10 +69,11 @@ Figures are from schematic simulation unless a row names the extraction.
      - serious
      - Uncascoded lvt inputs at 0.30 V need 5 to 17 us at ss, 0 C.
      - Wide inputs, narrow cascodes, current-limited loads.
-     - ``detector`` row at ss_cold, timed from q falling through half the rail. In the CI run
-       of commit cfffccc ``resolve_us`` is 8.30 on the schematic and 8.71 on the drawn core's
-       extraction, against a limit of 10. Met, after the set logic and the shifter inputs
-       were widened (design failures, "Drawn canary core misses the detector limit").
+     - ``detector`` row at ss_cold, with the rail at the code-0 level of the corner's
+       reference (0.294 V) and timed from q falling through half the rail. ``resolve_us`` is
+       7.87 on the drawn core's extraction in both configurations (``signoff sim``, this tree),
+       against a limit of 10. Met, with no release kick (design failures, "Detector slow
+       without the release kick").
    * - R8
      - serious
      - Plain Miller compensation at ss_cold, code 0, needs 15.6 pF and settles in 12 us.
@@ -380,11 +385,9 @@ outputs and the pass gate saved. The plan now carries each fix.
      - The canary sweep held each level 17 us against the 35 us flip budget, so its failure
        voltages, the lookout table and the taps rested on a shorter dwell than the loop's.
      - Each level held 45 us; the lookout table and the taps taken from that sweep.
-     - Open (``canary_sweep_dwell``). A sweep with the 45 us dwell, printing ``dwell_us``
-       and timing flips from the set outputs, was built for the tracking canaries and took
-       about four times its CPU budget; it left the tree with them (design failures,
-       "Tracking canaries miss the loop's time limit"). The sweep in this tree still holds
-       17 us.
+     - The sweep holds each level 45 us, prints ``dwell_us`` and times flips at the set
+       outputs. The lookout table was checked against its five-corner run (``signoff sim``,
+       this tree). Its CPU time is over budget (listed, ``canary_sweep_cpu``).
    * - X3
      - minor
      - The divider's budget line was taken at the typical rail, and the README's standby
@@ -425,25 +428,22 @@ outputs and the pass gate saved. The plan now carries each fix.
    * - X8
      - blocking
      - On the drawn core every fall of ``canary_write`` flipped canaries within 0.1 us.
-     - A release bench on the extracted core; shield tracks on the stress biases and the
-       write lines kept away from them.
-     - ``release`` in ``signoff/rudlow_canary_core.toml`` (project row, no set failed, every
-       corner) fails on this core: 3 sets at code 31 at tt, ff_hot and fs_hot, 1 at ss_cold, 8 at sf_hot 40 mV above their failure voltages (``signoff run`` of the drawn core's configuration, tree of commit 121d736). Cause: ``write_n`` couples
-       86 fF into the n-stress bias (design failures, "Drawn core flipped at every
-       release"). With the shields, 0 sets failed at all five corners, but the detector row
-       then read 15.9 us, so that layout was not kept. Open
-       (``rudlow_canary_core:spec:release``, ``drawn_core_detector``). The system benches
-       still simulate the schematic core (``core_in_system_benches``).
+     - vss shield tracks beside the n-stress bias; every system bench simulates the
+       extraction.
+     - ``release`` (project row of the drawn core): 0 sets failed at the five corners. The
+       loop on the extraction parks one code above set 4 at every corner (``signoff sim``,
+       this tree). Closed.
 
 Set 4 against the tail
 ----------------------
 
 The table follows review findings V2 and W3 at each corner, for the default threshold
-(set 4). Set 4's failure voltage is from ``canary_sweep``, the tail and the margin from
-``margin`` (two mismatch samples, whose settles park at their own codes), and the settled
-rail from the nominal ``loop`` runs (checkerboard / inverse), all in the CI run of commit
-cfffccc, on the schematic. The canary's own sigma has not been measured for this canary:
-the canary Monte Carlo deck belongs to the redesign that is not in this tree.
+(set 4). Set 4's failure voltage is from ``canary_sweep`` with its 45 us dwell, the tail and
+the margin from ``margin`` (two mismatch samples, whose settles park at their own codes), and
+the settled rail from the nominal ``loop`` runs (checkerboard / inverse), all from ``signoff
+sim`` runs of this tree with the drawn core's extraction. The canary's own sigma has not been
+measured for this canary: the canary Monte Carlo deck belongs to the redesign that is not in
+this tree.
 
 .. list-table::
    :header-rows: 1
@@ -454,30 +454,30 @@ the canary Monte Carlo deck belongs to the redesign that is not in this tree.
      - Settled rail, loop (mV)
      - Margin, margin bench (mV)
    * - tt
-     - 665
+     - 670
      - 384.8 / 393.0
-     - 680.2 / 680.2
-     - 285.6 / 316.1
+     - 680.0 / 680.0
+     - 305.6 / 336.2
    * - ss_cold
-     - 635
+     - 630
      - 345.5 / 350.2
      - 646.9 / 646.9
-     - 311.9 / 325.2
+     - 311.9 / 364.7
    * - ff_hot
-     - 690
+     - 720
      - 439.7 / 448.5
-     - 691.3 / 691.3
-     - 261.7 / 272.2
+     - 690.6 / 690.6
+     - 261.1 / 333.0
    * - sf_hot
      - 595
      - 248.0 / 256.7
-     - 600.4 / 600.4
-     - 362.8 / 373.0
+     - 600.3 / 600.3
+     - 362.7 / 412.6
    * - fs_hot
-     - 735
+     - 775
      - 598.9 / 607.8
-     - 736.0 / 736.0
-     - 167.2 / 157.6
+     - 735.3 / 735.3
+     - 146.5 / 196.3
 
 Every margin clears the 30 mV row, and every one is above the 100 mV aim, which V2 covers:
-the rail still parks 158 to 373 mV above the tail.
+the rail still parks 146 to 413 mV above the tail.

@@ -300,11 +300,13 @@ A run of the extracted deck with every node of set 0 saved showed where the time
 canary's q fell within 0.2 us of the end of the write, but its sense inverter, an lvt
 pull-up 0.42 um wide, then took about 8 us to lift its line across the bank to the nor's
 threshold, and the nor, the set inverter and the shifter took about 4, 2.5 and 3.5 us. The
-sense pull-up is now 1.26 um wide and its pull-down has l=0.5, which carries six times the
-current of l=0.15 at 0.30 V, ss, 0 C. The nor's pull-downs are 3 um, the set inverter 3 um
-on both sides, and the shifter's inputs 6 um. The drawn core (26,598 um2, DRC and LVS
-clean) now resolves in 8.71 us with the clock started as the next section describes (CI run
-of commit cfffccc, core's configuration), where the first drawn core gives 16.2 us.
+sense pull-up was made 1.26 um wide and its pull-down given l=0.5, which carries six times the
+current of l=0.15 at 0.30 V, ss, 0 C, the nor's pull-downs 3 um, the set inverter 3 um on
+both sides, and the shifter's inputs 6 um. That core (26,598 um2, DRC and LVS clean) resolved
+in 8.71 us with the clock started as the next section describes (CI run of commit cfffccc,
+core's configuration), where the first drawn core gives 16.2 us. The figure rested on the
+release kick of "Drawn core flipped at every release", and the sizes that replaced these are
+in "Detector slow without the release kick".
 
 The canary's flip time follows the routing. With three track orders in the canary's channel,
 canary 0 of set 0 flipped 8.9, 24 and 88 us after the write ended, against 3.6 us on the
@@ -320,18 +322,20 @@ for LVS without them.
 Extracted core too slow for the system benches
 ----------------------------------------------
 
-Not fixed. With the drawn core named in ``signoff/rudlow.toml`` by its layout, so that every
-system bench simulates its C-only extraction, the canary sweep at tt had run 13.7
-CPU-minutes without ending, against its budget of 4 and about 5 on the schematic, and the
-loop took more time points. Side by side on the same machine, the first 300 us of the tt
-checkerboard run (power-up and both writes) took 2,623 accepted points and 10,612
-iterations with the extraction against 2,192 and 8,047 with the schematic, at the same step
-limit. A whole ss_cold run with the extraction and the step limit also halved took 11,747
-points and 1,358 CPU-seconds, on a machine running about eleven simulations on eight cores.
-The extraction puts about 9 fF on each storage node and couples the write lines to them,
-where the schematic estimates 0.15 fF. The system benches therefore still simulate the
-schematic core with its estimated wire loads, and the drawn core's own configuration holds
-the detector row on the extraction.
+Fixed in part. With the drawn core named in ``signoff/rudlow.toml`` by its layout, so that
+every system bench simulates its C-only extraction, the canary sweep at tt first ran 13.7
+CPU-minutes without ending, against its budget of 4 and about 5 on the schematic (see
+"Canary sweep blind on an extraction"), and the loop took more time points. Side by side on
+the same machine, the first 300 us of the tt checkerboard run (power-up and both writes) took
+2,623 accepted points and 10,612 iterations with the extraction against 2,192 and 8,047 with
+the schematic, at the same step limit. The extraction puts about 10 fF on each storage node
+and couples the write lines to them, where the schematic estimates 0.15 fF.
+
+Every system bench now simulates the extraction. The checkerboard runs of the loop took
+37,836 (tt), 37,435 (ss_cold), 45,911 (ff_hot), 38,786 (sf_hot) and 58,642 (fs_hot)
+iterations, against 34,352 to 37,777 with the schematic core, and 701 to 1,008 CPU-seconds
+with eight simulations on eight cores (``signoff sim`` of ``loop``, this tree). The two fast,
+hot corners are over the 40,000 of the budget (listed).
 
 Detector clock started late
 ---------------------------
@@ -504,30 +508,51 @@ it is listed as an open item.
 Drawn core flipped at every release
 -----------------------------------
 
-Not fixed in the drawn core that the product carries. On the drawn core every fall of
-``write`` flipped canaries within 0.1 us, sets 3 to 7 at the release after entry and every
-set at each later rewrite, with the rail 35 to 200 mV above their failure voltages (design
-review X8). Scratch decks on the extraction, at tt, found the cause: each canary's
-``write_n`` track runs beside the global n-stress bias for 22.8 um, 2.69 fF a canary and
-86 fF over the bank, so at the release the bias rose from 461 to 637 mV and stayed up for
-about 20 us. Moving those capacitors to ground in the extracted netlist removed the kick and
-set 7 held; moving the virtual supplies' coupling to the p-stress bias changed nothing. The
-release bench (``benches/release.sp``, a project row of the drawn core's configuration)
-counts the sets that fail in the cycle after a release at code 31 and 40 mV above each set's
-failure voltage; on this core it counts 3 sets at code 31 at tt, ff_hot and fs_hot, 1 at ss_cold and 8 at sf_hot (``signoff run`` of the drawn core's configuration on the tree of commit 121d736). A layout with ground shield
-tracks on both sides of the n-stress bias cut the coupling to 0.14 fF a canary and failed no
-set at any of the five corners, but it was not kept, because of the next entry.
+Fixed. On the first drawn core every fall of ``write`` flipped canaries within 0.1 us, sets
+3 to 7 at the release after entry and every set at each later rewrite, with the rail 35 to
+200 mV above their failure voltages (design review X8). Scratch decks on the extraction, at
+tt, found the cause: each canary's ``write_n`` track ran beside the global n-stress bias for
+22.8 um, 2.69 fF a canary and 86 fF over the bank, so at the release the bias rose from 461
+to 637 mV and stayed up for about 20 us. Moving those capacitors to ground in the extracted
+netlist removed the kick and set 7 held. The release bench counted 3 failed sets at code 31
+at tt, ff_hot and fs_hot, 1 at ss_cold and 8 at sf_hot (``signoff run`` of the drawn core's
+configuration on the tree of commit 121d736). With that core in the loop at tt the search
+raised the code after every rewrite and ended unsettled at code 28 (860 mV) after 90 cycles
+(design review X8, scratch run on commit e4da93d).
 
-Drawn core's detector figure rests on the release kick
-------------------------------------------------------
+The canary's channel now has vss tracks on both sides of the n-stress bias, and vdd between
+the cell supply and the p-stress bias. The ``write_n`` tracks couple 4.5 fF into the bias
+over the whole bank, and the release bench counts no failed set at any of the five corners
+(``signoff sim`` of ``release`` on the extraction of this tree). The core, with the set logic
+of the next entry, is 29,395 um2 and passes DRC and LVS (``signoff run`` of its configuration).
 
-Not fixed. With the shielded layout the drawn core resolved its canary in 15.9 us at
-ss_cold against the 10 us row, where this core reads 8.71 us: the kick pulls q to ground in
-0.14 us, and without it q took 6 us from 0.15 to 0.05 V on the extraction's 10 fF a storage
-node (scratch runs of the detector deck on the extraction). Even with no wiring on q and qb
-this cell read 11.1 us, so the layout alone cannot meet the row, and the detector figure of
-the drawn core in this tree holds only because of the fault that the release bench shows.
-The tracking canaries below met the row on their own drawn core (8.66 us).
+Detector slow without the release kick
+--------------------------------------
+
+Fixed. The kick above had carried the detector row. At the code-0 rail of ss_cold (0.294 V,
+a quarter of its 1.176 V reference) a canary of set 0 lies far under its failure voltage,
+and without the kick only its n-stress lowers q, at about 12 mV/us on about 10 fF of wiring.
+The sense pull-up (lvt, 1.26/0.5) tripped the set line only with q near 50 mV, so the
+detector resolved 20.3 us after q fell through half the rail, against 10.06 us with the kick
+(scratch runs of the detector deck on the extraction at ss_cold, the kick removed by moving
+the ``write_n`` capacitors of the n-stress bias to ground). With shield tracks alone the
+earlier bench, at 0.30 V, read 15.9 us.
+
+The sense pull-up is now 3/0.35, which trips the set line with q near half the rail, the
+nor's pull-downs are 6 um, and the set inverter has a 4.5/0.35 pull-up and a 6/0.5 pull-down,
+because at ss, 0 C and 0.30 V an lvt nfet conducts a tenth of an lvt pfet and l=0.35 pfets
+switch the chain faster than l=0.5. The drawn core then resolves in 7.87 us (``signoff sim``
+of ``detector`` at ss_cold on the extraction of this tree). Scratch variants on the extraction
+gave 12.0 us with a 5 um sense pull-up, which loads q more, 14.5 us with the 3 um pull-up at
+l=0.5 and 10.4 us with the set inverter's pull-up at l=0.5. With a 4.5 um pull-down the set
+inverter let ``sense`` rest at 0.12 V at fs, 1.62 V, 70 C, and the shifter read a held set as
+failed at the 0.50 V code.
+
+The short lvt pfets leak at the fast, hot corners, where the analog IP now draws 20.8 uA
+(ff_hot) and 31.9 uA (fs_hot) from vdd and the reference at its parked rail, against 8.2 and
+12.0 uA before (``loop``, pattern 0). At tt it draws 3.33 uA, against 2.99. At ff, 70 C the
+set output reads failed while the canaries are held at the 0.30 V code, a rail that the
+search never reaches at the ff corners (see the crossed corners).
 
 Tracking canaries miss the loop's time limit
 --------------------------------------------
@@ -565,11 +590,41 @@ brought that stage from 6.6 to 0.9 us.
 Canary sweep blind on an extraction
 -----------------------------------
 
-Not fixed in this tree. The sweep builds its storage-node names at run time, which signoff
-does not rewrite to an extraction's flat names, so on a drawn core every flip time reads
-999994 us, every bracket is reopened and the search runs twice (1,874 CPU-seconds at tt
-against 650 on the schematic). The tracking canaries' sweep timed flips from the set outputs
-instead.
+Fixed. The sweep built its storage-node names at run time, which signoff does not rewrite to
+an extraction's flat names, so on a drawn core every flip time read 999994 us, every bracket
+was reopened and the search ran twice (1,874 CPU-seconds at tt against 650 on the schematic).
+The sweep now times each flip from the set outputs, which are ports of the core, and sets
+with the same bracket share one flip run.
+
+With the flip read at the set output, the 17 us dwell of the sweep was too short on the
+extraction at ss_cold. There a canary far under its failure voltage reads failed only when its
+n-stress has brought q down to about half the rail, 15 to 17 us after a step to 0.6 V, so sets
+4 to 7 all read 560 mV and set 7 showed no flip 20 mV under it (``signoff sim`` of
+``canary_sweep`` at ss_cold). The sweep now holds each level 45 us, the time that the loop
+leaves between one-code settling and its deciding sample (design review X2), and gives sets 4
+to 7 at 630, 670, 710 and 755 mV there, with flips of 22 to 31 us 20 mV under each.
+
+Soft failure at ss_cold
+-----------------------
+
+Not fixed. On the extraction at ss_cold a set fails over a band of about 25 mV rather than
+at one voltage. Held at a fixed rail after a write, set 4 read failed 63 us after the
+release at 637 mV, 196 us after it at 647 mV, and not within 670 us at 657 and 667 mV
+(scratch runs of the detector deck), while the sweep's 45 us dwell puts it at 630 mV. Only
+the n-stress lowers q there, at about 12 mV/us on about 10 fF of wiring, so a canary near
+its failure voltage takes hundreds of microseconds.
+
+The loop at ss_cold parks at code 18 (647 mV), one code above the highest code at which set 4
+reads failed within the loop's 61 us, and set 4 then fails about 220 us after the last
+rewrite, 0.1 us after the loop's hold window has closed (scratch run of the checkerboard
+with the detector outputs saved). The lookout is slow in the same way: set 7 read failed
+about 100 us after the walk took the rail under its sweep level, so the walk ended at 647
+mV, 108 mV under it, where the plan allows three codes. With the lookout table taken again
+by the rule of 80 mV from this sweep (set 6 for the default threshold), the walk ran to code
+16, under set 4, and both ss_cold patterns ended with set 4 failing inside the hold
+(``signoff sim`` of ``loop``), so the table keeps the lookouts 110 mV or more above
+thresholds 0 to 4. A stronger stress would sharpen the failure but raises every set, and set
+7 at fs_hot already fails at 910 mV, under the 920 mV of code 31.
 
 Canaries released into the entry undershoot
 -------------------------------------------

@@ -21,7 +21,7 @@ CANARY_P = [
     ("bypass", "pfet", 0.42, 0.15, "cell", "write_n", "vrail", "vrail"),
     ("tie_vrail", "tie", 0, 0, "vrail", "", "", "vrail"),
     ("write_q", "pfet_lvt", 0.42, 0.35, "q", "write_n", "vrail", "vrail"),
-    ("sense_p", "pfet_lvt", 1.26, 0.5, "sense", "q", "vrail", "vrail"),
+    ("sense_p", "pfet_lvt", 3.0, 0.35, "sense", "q", "vrail", "vrail"),
     ("senseb_p", "pfet_lvt", 1.26, 0.5, "senseb", "qb", "vrail", "vrail"),
     ("pu_q", "pfet", 0.42, 0.15, "q", "qb", "cell", "cell"),
     ("tap_cell", "ntap", 0, 0, "cell", "", "", "cell"),
@@ -32,28 +32,31 @@ CANARY_P = [
 ]
 # channel tracks from the n row up; the storage nodes and the sense output sit
 # between quiet nets or nets that move with them, and write and write_n stay at
-# the far end, because their edges kick the storage nodes at the end of a write
-CANARY_TRACKS = ["write", "write_n", "stress_n", "senseb", "q", "vrail", "qb", "sense",
-                 "vctrl", "cell", "stress_p", "vdd"]
-CANARY_GLOBAL = ["vrail", "write", "stress_n", "stress_p", "vdd"]
+# the far end, because their edges kick the storage nodes at the end of a write.
+# The stress biases are shared by the whole bank and held by nanoamperes, so vss
+# shields stress_n on both sides and vdd sits between cell and stress_p: unshielded,
+# the 32 write_n edges of a release lift stress_n by about 170 mV.
+CANARY_TRACKS = ["write", "write_n", "vss", "stress_n", "vss", "senseb", "q", "vrail", "qb",
+                 "sense", "vctrl", "cell", "vdd", "stress_p"]
+CANARY_GLOBAL = ["vrail", "write", "vss", "stress_n", "stress_p", "vdd"]
 # devices whose drain and gate move apart when the canary is written or flips;
 # their contacts sit a grid step further from the gate to cut the coupling
 CANARY_SPREAD = ["write_q", "write_qb", "pd_q", "pd_qb", "pu_q", "pu_qb",
                  "sense_n", "sense_p", "senseb_n", "senseb_p"]
 
 SET_N = [
-    ("nor_n0", "nfet_lvt", 3.0, 0.5, "senseb", "failed0", "vss"),
-    ("nor_n1", "nfet_lvt", 3.0, 0.5, "senseb", "failed1", "vss"),
-    ("nor_n2", "nfet_lvt", 3.0, 0.5, "senseb", "failed2", "vss"),
-    ("nor_n3", "nfet_lvt", 3.0, 0.5, "senseb", "failed3", "vss"),
-    ("inv_n", "nfet_lvt", 3.0, 0.5, "sense", "senseb", "vss"),
+    ("nor_n0", "nfet_lvt", 6.0, 0.5, "senseb", "failed0", "vss"),
+    ("nor_n1", "nfet_lvt", 6.0, 0.5, "senseb", "failed1", "vss"),
+    ("nor_n2", "nfet_lvt", 6.0, 0.5, "senseb", "failed2", "vss"),
+    ("nor_n3", "nfet_lvt", 6.0, 0.5, "senseb", "failed3", "vss"),
+    ("inv_n", "nfet_lvt", 6.0, 0.5, "sense", "senseb", "vss"),
 ]
 SET_P = [
     ("nor_p0", "pfet_lvt", 0.42, 0.5, "stack0", "failed0", "vrail", "vrail"),
     ("nor_p1", "pfet_lvt", 0.42, 0.5, "stack1", "failed1", "stack0", "vrail"),
     ("nor_p2", "pfet_lvt", 0.42, 0.5, "stack2", "failed2", "stack1", "vrail"),
     ("nor_p3", "pfet_lvt", 0.42, 0.5, "senseb", "failed3", "stack2", "vrail"),
-    ("inv_p", "pfet_lvt", 3.0, 0.5, "sense", "senseb", "vrail", "vrail"),
+    ("inv_p", "pfet_lvt", 4.5, 0.35, "sense", "senseb", "vrail", "vrail"),
 ]
 SET_SPREAD = [device[0] for device in SET_N + SET_P]
 # empty names are spacers
@@ -191,6 +194,10 @@ class RowCell:
 
     def track_y(self, net):
         return self.track_base + self.tracks.index(net) * TRACK
+
+    def track_ys(self, net):
+        return [self.track_base + index * TRACK
+                for index, name in enumerate(self.tracks) if name == net]
 
     def stub_slots(self, device, row, flip):
         kind, drain, gate, source = device[1], device[4], device[5], device[6]
@@ -372,10 +379,10 @@ class RowCell:
                      max(b[2] for b in boxes), max(b[3] for b in boxes))
 
         # channel tracks
-        for net in self.tracks:
+        for index, net in enumerate(self.tracks):
             if not net:
                 continue
-            y = self.track_y(net)
+            y = self.track_base + index * TRACK
             xs = self.stubs.get(net, [])
             if net in global_nets:
                 x1, x2 = 0, width
@@ -545,9 +552,10 @@ def main(path):
             else:
                 place(canary.cell, column * canary.width, base)
         for net in CANARY_GLOBAL:
-            y = canary_y(row, canary.track_y(net))
-            met2(bank_w, y, strap_x[net])
-            draw.via2(strap_x[net], y)
+            for net_y in canary.track_ys(net):
+                y = canary_y(row, net_y)
+                met2(bank_w, y, strap_x[net])
+                draw.via2(strap_x[net], y)
     for index in range(BANK_ROWS + 1):
         y = bank_y + index * canary.height
         net = "vrail" if index % 2 else "vss"
@@ -669,7 +677,8 @@ def main(path):
     # straps
     for row in range(BANK_ROWS):
         for net in CANARY_GLOBAL:
-            strap_points[net].append(canary_y(row, canary.track_y(net)))
+            for net_y in canary.track_ys(net):
+                strap_points[net].append(canary_y(row, net_y))
     for index in range(BANK_ROWS + 1):
         strap_points["vrail" if index % 2 else "vss"].append(bank_y + index * canary.height)
     strap_points["vss"].append(set_y)

@@ -30,9 +30,10 @@ module rudlow_ctrl (
 
   localparam logic [4:0] TOP_CODE = 5'd31;
 
-  // Lookout set for each threshold, threshold 7 in the top nibble and 8 for none. It is the
-  // lowest set that fails at least 80 mV above the threshold set at every corner of the canary
-  // sweep, and must be set again whenever the canaries change.
+  // Lookout set for each threshold, threshold 7 in the top nibble and 8 for none. It fails at
+  // least 80 mV above the threshold set at every corner of the canary sweep, and for thresholds
+  // 0 to 4 at least 110 mV, because at ss_cold a lookout under its failure voltage takes about
+  // 100 us to read failed and the walk runs on past it. Check it whenever the canaries change.
   localparam logic [31:0] LOOKOUT = {4'd8, 4'd8, 4'd7, 4'd7, 4'd6, 4'd5, 4'd5, 4'd5};
 
   state_t     state;

@@ -38,9 +38,11 @@ xstress_p qb stress_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.
 
 * sense inverters on vrail
 * lvt pull-ups and pull-downs, because a plain pair needs tens of microseconds at 0.30 V, ss, 0 C.
-* The pull-up drives a line across the bank to the set's nor, so it is three times wider. At
-* 0.30 V an lvt pull-down with l=0.5 carries six times the current of l=0.15.
-xsense_p  sense  q  vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* At 0.30 V an lvt pull-down with l=0.5 carries six times the current of l=0.15.
+* Far under its failure voltage the n-stress alone lowers q, at about 12 mV/us at ss, 0 C, so the
+* pull-up that drives the line across the bank to the set's nor is wide and short: it trips that
+* line with q near half the rail instead of near 50 mV.
+xsense_p  sense  q  vrail vrail sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsense_n  sense  q  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsenseb_p senseb qb vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xsenseb_n senseb qb vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

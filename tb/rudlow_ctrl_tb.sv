@@ -619,7 +619,7 @@ module rudlow_ctrl_tb;
     foreach (thresholds[row])
       foreach (start_codes[column]) begin
         begin_case($sformatf("start_%0d_threshold_%0d", start_codes[column], thresholds[row]));
-        set_levels(525, 555, 590, 625, 665, 705, 745, 785);
+        set_levels(525, 555, 590, 625, 670, 710, 755, 795);
         power_up(thresholds[row], start_codes[column], 0.0, 0.0);
         enter_sleep(0, entry);
         check_search(thresholds[row], start_codes[column], summary);
@@ -631,7 +631,7 @@ module rudlow_ctrl_tb;
     // fs_hot set levels, the smallest lookout margin
     for (chosen = 0; chosen < 2; chosen++) begin
       begin_case($sformatf("fs_hot_threshold_%0d", chosen));
-      set_levels(670, 675, 685, 705, 730, 765, 805, 850);
+      set_levels(685, 700, 715, 740, 775, 825, 880, 910);
       power_up(chosen, 0, 0.0, 0.0);
       enter_sleep(0, entry);
       check_search(chosen, 0, summary);
@@ -678,7 +678,7 @@ module rudlow_ctrl_tb;
 
     // canary_write through the entry undershoot
     begin_case("entry_write_held");
-    set_levels(525, 555, 590, 625, 665, 705, 745, 785);
+    set_levels(525, 555, 590, 625, 670, 710, 755, 795);
     power_up(4, 0, 0.0, 0.0);
     undershoot = 600.0;
     enter_sleep(0, entry);
@@ -686,7 +686,7 @@ module rudlow_ctrl_tb;
       check(canary_write && code == 5'd31, $sformatf("write low %0d edges into the entry", cycle - entry));
       hold_cycles(1);
     end
-    check(rail_low < 665.0, $sformatf("rail down to %0.0f mV only", rail_low));
+    check(rail_low < 670.0, $sformatf("rail down to %0.0f mV only", rail_low));
     check(!canary_write && code == 5'd31, "write not released at the release edge");
     check_search(4, 0, summary);
     end_case({"undershoot to 600 mV for 45 us: ", summary});
@@ -696,7 +696,7 @@ module rudlow_ctrl_tb;
     // plant's 4 us constant. Sets 4, 6 and 7 released at the third edge would flip in it, so
     // the walk and the park must match those of the same plant without the undershoot.
     begin_case("undershoot_after_release");
-    set_levels(525, 555, 590, 625, 665, 705, 745, 785);
+    set_levels(525, 555, 590, 625, 670, 710, 755, 795);
     power_up(4, 0, 0.0, 0.0);
     enter_sleep(0, entry);
     check_search(4, 0, summary);

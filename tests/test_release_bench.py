@@ -1,8 +1,8 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from stub_bench import run_on_stub
 
 ROOT = Path(__file__).resolve().parent.parent
 STUB = ROOT / "tests" / "cases" / "release_core_stub.spice"
@@ -10,16 +10,7 @@ LEVELS = [0.50 + 0.04 * k for k in range(8)]
 
 
 def run(tmp_path, levels=LEVELS, kicks=(0,) * 8, stub=STUB):
-    deck = (ROOT / "benches" / "release.sp").read_text()
-    deck = re.sub(r"^\.include .*$", "", deck, flags=re.M)
-    values = " ".join("vf%d=%g kick%d=%g" % (k, levels[k], k, kicks[k]) for k in range(8))
-    deck = deck.replace(".param vdd=", ".include %s\n.param %s\n.param vdd=" % (stub, values), 1)
-    (tmp_path / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, flags=re.M):
-        figures[name] = float(value)
-    return figures
+    return run_on_stub(tmp_path, "release.sp", stub, levels, kicks)
 
 
 def test_known_failure_voltages_and_no_failure(tmp_path):

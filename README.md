@@ -31,67 +31,68 @@ device hold the rail on a MIM decoupler. The IP runs from 1.8 V (1.62 to 1.98 V,
 
 ## Results
 
-All figures are from schematic simulation unless a line names the extracted layout (C
-only). The canary bank, the regulator and their benches are those of commit cfffccc, so the
-block figures come from the `.ci/run` on a clean clone of that commit, where
-`signoff/rudlow.toml` ended in `SIGNOFF OPEN` and `signoff/rudlow_canary_core.toml` in
-`SIGNOFF PASS` in 51 minutes on eight cores. The loop figures come from `signoff sim` runs
-of the loop bench on the tree of commit 3c17b8c, which has this tree's controller, loop deck
-and canaries (eight runs, two at once, on a loaded machine), and the start-up figures from
-`signoff sim` of this tree. The whole `.ci/run` of this tree has not been run; the drawn
-core's configuration now also holds the release row, which is open.
+The canary bank and its ladder are simulated as the C-only extraction of the drawn core in
+every bench, and every other block as its schematic. The rows come from `signoff sim` runs of
+this tree at the five locked corners, eight to ten simulations at once on eight cores, except
+the phase margin and start-up, whose blocks and benches are unchanged since the CI run of
+commit cfffccc and a `signoff sim` of commit 511a578. CI runs the same benches.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Whole loop settles one step above the threshold set, typical (`function_typical`) | settled = 1 | 1 in both patterns | met |
-| Same, every corner (`function`) | settled = 1 | 1 at every corner (pattern 0; both patterns at tt) | met |
+| Same, every corner (`function`) | settled = 1 | 1 at every corner in both patterns | met |
 | Checkerboard and inverse held 20 us, read at 1.8 V (`retention`) | 0 errors | 0 in every run | met |
-| Retention with mismatch, two samples at tt (`retention_mismatch`) | 0 errors | 0 in both samples (pattern 0) | met |
-| Settled rail above the 32 kb tail (`margin`) | at least 30 mV | 158 to 373 mV (CI of cfffccc) | met |
+| Retention with mismatch, two samples at tt (`retention_mismatch`) | 0 errors | 0 in both samples and both patterns | met |
+| Settled rail above the 32 kb tail (`margin`) | at least 30 mV | 146.5 to 412.6 mV | met |
 | Regulator phase margin, 0 and 70 C (`stability`) | at least 45 deg | 66.3 deg worst (tt, 0 C) | met |
 | Self-biased references after a 10 us ramp (`startup`) | at most 20 us | 6.0 us worst (ss_cold), branch currents | met |
-| Detector resolves a canary at the 0.30 V code, ss_cold (`detector`) | at most 10 us | 8.30 us | met |
-| Standby current of the analog IP, tt (`standby_current`) | at most 6 uA | 2.99 and 3.01 uA | met |
+| Detector resolves a canary at the code-0 rail, ss_cold (`detector`) | at most 10 us | 7.87 us | met |
+| Standby current of the analog IP, tt (`standby_current`) | at most 6 uA | 3.33 and 3.34 uA | met |
 | Model and transistors on the same code (`model_agreement`) | 0 | no model yet | open |
 | Logic bench, reset test, OpenROAD flow | 0 / 0 / 0, slack at least 0 | not built yet | open |
-| Detector on the drawn core (`rudlow_canary_core`) | at most 10 us | 8.71 us on the extracted core | met, see below |
-| Release on the drawn core (`rudlow_canary_core`, project row) | 0 sets failed | 1 to 8 sets over the corners (extracted) | open |
-| Settled rail at tt, highest settled rail (stretch) | at most 920 mV | 680 mV at tt, 736 mV highest (fs_hot) | met |
-| Canary linearity (`linearity`, stretch) | at most 10 mV | 11.3 mV at ss_cold, 13.8 at tt, 21 to 28 at the hot corners | unmet |
+| Detector on the drawn core (`rudlow_canary_core`) | at most 10 us | 7.87 us | met |
+| Release on the drawn core (`rudlow_canary_core`, project row) | 0 sets failed | 0 at every corner | met |
+| Settled rail at tt, highest settled rail (stretch) | at most 920 mV | 680.0 mV at tt, 735.3 mV highest (fs_hot) | met |
+| Canary linearity (`linearity`, stretch) | at most 10 mV | 12.1 mV at ss_cold, 16.1 at tt, 22.4 to 30.1 at the hot corners | unmet |
 
-The standby figure holds the analog IP only: the controller runs in Icarus, and its share
-waits for the flow's power report. The detector is timed from the moment the canary's q
-falls through half the rail. On the drawn core that figure holds only because each release
-of `write` kicks the n-stress bias and pulls q down; the release bench shows the same kick
-as sets failing after a release, 3 at code 31 at tt, ff_hot and fs_hot, 1 at ss_cold and all 8 at sf_hot 40 mV above their failure voltages (`signoff run` of the drawn core's configuration on the tree of commit 121d736, where it ends in `SIGNOFF OPEN` with DRC, LVS, extraction, the detector row at 8.71 us and the layout fault met), and a layout shielded against it reads 15.9 us (design
-failures, "Drawn core flipped at every release" and the entry after it).
+The detector bench holds the rail at the code-0 level of the corner's own reference (a quarter
+of vref, 0.294 V at ss_cold) through 2 kOhm and times a canary of set 0 from the moment its q
+falls through half the rail to the shifter's output. No release kick helps it: the release
+bench fails no set at code 31 or 40 mV above each set's failure voltage at any corner. The
+standby figure holds the analog IP only, because the controller runs in Icarus, and its share
+waits for the flow's power report.
 
-The loop at each corner, pattern 0 (checkerboard), with the canaries released at the fourth
-edge after entry:
+The loop at each corner, pattern 0 (checkerboard), with the drawn core's extraction in the IP
+and the canaries released at the fourth edge after entry:
 
 | Corner | Code | Rail (mV) | Errors | Standby (uA) | Rail at release (mV) | Low to first step (mV) | Low to first decision (mV) | Iterations | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 19 | 680.2 | 0 | 2.99 | 916.4 | 916.4 | 759.9 | 36,217 | 997 |
-| ss_cold | 18 | 646.9 | 0 | 2.47 | 848.5 | 848.5 | 725.0 | 37,777 | 1038 |
-| ff_hot | 19 | 691.3 | 0 | 8.19 | 935.4 | 935.2 | 772.6 | 36,770 | 1027 |
-| sf_hot | 15 | 600.4 | 0 | 2.75 | 919.0 | 919.0 | 680.1 | 36,963 | 1081 |
-| fs_hot | 22 | 736.0 | 0 | 11.97 | 915.3 | 914.8 | 795.7 | 34,352 | 949 |
+| tt | 19 | 680.0 | 0 | 3.33 | 918.0 | 917.9 | 779.8 | 37,836 | 703 |
+| ss_cold | 18 | 646.9 | 0 | 2.50 | 846.5 | 846.4 | 646.5 | 37,435 | 701 |
+| ff_hot | 19 | 690.6 | 0 | 20.79 | 934.7 | 933.3 | 792.2 | 45,911 | 838 |
+| sf_hot | 15 | 600.3 | 0 | 2.93 | 919.0 | 918.9 | 700.1 | 38,786 | 724 |
+| fs_hot | 22 | 735.3 | 0 | 31.90 | 914.3 | 911.5 | 814.6 | 58,642 | 1008 |
 
-A `signoff sim` of the tt checkerboard on the tree of commit 5ceff4b gave the same figures (36,217 iterations, 983 CPU-seconds). The tt inverse pattern parks at 19 with 0 errors and 3.01 uA in 35,789 iterations. The two
-tt mismatch samples park at codes 18 and 20 with 0 errors, in 44,825 and 43,630 iterations,
-over the 40,000 allowed (listed). A run holds 2,450 MB (ngspice's figure). The low to the
-first decision includes the lookout walk, which ends under the lookout set's failure voltage
-by design, so it misses its 20 mV aim (listed, `release_low`); the low to the first step is
-the undershoot that the release waits for.
+The inverse pattern parks at the same code with 0 errors at every corner, in 37,576 to
+59,594 iterations. The two tt mismatch samples park at codes 19 and 21 in both patterns with
+0 errors, in 42,682 to 43,509 iterations. The runs at ff_hot, fs_hot and the mismatch samples
+are over the 40,000 iterations allowed (listed), and a run holds 2,453 MB (ngspice's figure).
+The low to the first decision includes the lookout walk, which ends under the lookout set's
+failure voltage by design and further at ss_cold, where a set under its failure voltage takes
+about 100 us to read failed (listed, `release_low`, `ss_cold_soft_failure`). At ss_cold set 4
+fails slowly at the parked code, about 220 us after the last rewrite and 0.1 us after the hold
+window closes. The short lvt pull-ups that the detector needs at ss_cold leak at the fast, hot
+corners, so the analog IP draws 20.8 and 31.9 uA there, against 45.2 uA that the 32 kb load
+itself draws at fs_hot.
 
-The margin bench (two mismatch samples a corner) gives the 32 kb tail at 385 and 393 mV at tt,
-345 and 350 at ss_cold, 440 and 448 at ff_hot, 248 and 257 at sf_hot and 599 and 608 at
-fs_hot, with the settled rail 158 to 373 mV above it (CI of cfffccc). The canaries do not
-track the tail yet. At tt the eight canary sets fail at 525, 555, 590, 625, 665, 705, 745 and
-785 mV of rail, and set 4 at 595 to 735 mV over the corners. A redesign that tracked the
-tail (set 4 55 to 107 mV above it at the five corners) was built and run through the loop,
-and was taken out because its loop runs reached the bench's time limit (design failures,
-"Tracking canaries miss the loop's time limit").
+The margin bench (two mismatch samples a corner) gives the 32 kb tail at 385 and 393 mV at
+tt, 345 and 350 at ss_cold, 440 and 448 at ff_hot, 248 and 257 at sf_hot and 599 and 608 at
+fs_hot, with the settled rail 146.5 to 412.6 mV above it. The canaries do not track the tail
+yet. With a 45 us dwell the eight sets fail at 525, 555, 590, 625, 670, 710, 755 and 795 mV of
+rail at tt, and set 4 at 595 (sf_hot) to 775 mV (fs_hot) over the corners. A redesign that
+tracked the tail (set 4 55 to 107 mV above it at the five corners) was built and run through
+the loop, and was taken out because its loop runs reached the bench's time limit (design
+failures, "Tracking canaries miss the loop's time limit").
 
 ## Use
 
