@@ -78,3 +78,12 @@ def test_linearity_is_the_worst_distance_from_the_fitted_line(tmp_path):
 def test_broken_core_gives_no_figure(tmp_path):
     figures = run(tmp_path, broken=True)
     assert "linearity_mv" not in figures
+
+
+def test_set_that_never_fails_gives_no_linearity(tmp_path):
+    levels = list(LEVELS)
+    levels[2] = 0.2
+    figures = run(tmp_path, levels=levels)
+    assert "vfail2_mv" not in figures
+    assert "linearity_mv" not in figures
+    assert abs(figures["vfail3_mv"] - (1000 * LEVELS[3] - 2.5)) < 0.5
