@@ -56,7 +56,7 @@ let held_by = vector(8) * 0
 * A set's failure voltage is the rail where it first reads failed on the ramp. Its flip
 * and read take microseconds, so this lies under the level that the canary sweep finds, and
 * the margin above it is the tighter for it: on the extracted core, set 4 read failed at
-* 659 and 579 mV at tt and ss_cold, where the schematic's sweep gives 665 and 635 mV.
+* 662 and 590 mV at tt and ss_cold, where the sweep gives 670 and 630 mV.
 * The run stops when set 0, the lowest, has failed.
 * Steps are held to 0.25 us, because in one step of 0.5 us at ff_hot five idle sets landed in
 * their other state 200 mV above their failure voltages.
