@@ -56,10 +56,17 @@ benches/array_power_up.spice: spice/make_array.py
 loop: all
 	signoff sim $(CONFIG) loop --corner tt --samples 0
 
-# the short benches at the crossed corners of benches/crossed.toml, outside CI
+# each block's short benches and the loop at the crossed corners, outside CI; every line runs,
+# and the target fails if any of them missed a row, as the listed misses do
 CROSSED := ff_hot_low,sf_cold_low,sf_cold_high,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,ff_hot_res_high,ss_cold_res_low
 crossed: all
-	signoff sim benches/crossed.toml stability startup detector canary_sweep --corner $(CROSSED) --out build/crossed
+	status=0; \
+	signoff sim benches/crossed.toml stability startup canary_sweep --corner $(CROSSED) --out build/crossed/blocks || status=1; \
+	signoff sim benches/crossed.toml detector --corner $(CROSSED),ff_hot_low_050,ff_hot_res_high_050 --out build/crossed/detector || status=1; \
+	signoff sim benches/crossed.toml margin --corner $(CROSSED) --samples 2 --out build/crossed/margin || status=1; \
+	signoff sim benches/crossed_core.toml release --corner $(CROSSED) --out build/crossed/release || status=1; \
+	signoff sim benches/crossed.toml loop --corner $(CROSSED) --at pattern=0 --out build/crossed/loop || status=1; \
+	exit $$status
 
 tests: all
 	python3 -m pytest -q tests

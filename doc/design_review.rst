@@ -111,7 +111,11 @@ Figures are from schematic simulation unless a row names the extraction.
        codes under the lookout's failure voltage and never under the threshold set.
      - Controller test: ``lookout_walk_end`` (lookout exactly 80 mV up, flipping within
        three cycles) and ``fs_hot_threshold_0`` and ``_1`` end the walk above the failing
-       code (passes).
+       code (passes). On the extraction the bound does not hold at the cold corners: the
+       walk ends 108 mV under the lookout's sweep level at ss_cold, and at sf, 0 C, a
+       crossed corner, at 488 mV, under the threshold set, which sends the search back to
+       code 31 and past the loop bench's 90 cycles (listed, ``release_low``,
+       ``crossed_loop``).
    * - S2
      - serious
      - One canary a set spreads as much as an array cell, so one strong canary lets the

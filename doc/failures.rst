@@ -472,6 +472,35 @@ flips within 17 us of a step to 20 mV under its failure voltage (canary sweep at
 corners, schematic), so a failure still reaches the controller before its decision, 61 us
 after a code change.
 
+On the drawn core's extraction, with the set logic of "Detector slow without the release
+kick", the detector resolves in 10.05 us at sf, 0 C, 1.62 V and 10.31 us at 1.98 V, and gives
+no value at ff, 70 C, where the set inverter's output rests at 0.21 V with its input at the
+0.28 V rail (``make crossed`` on the tree of commit a2d305e). At 0.30 V and ff, 70 C an lvt
+pfet with no gate drive leaks 74 nA/um at l=0.35 and an lvt nfet fully on carries 16 nA/um at
+l=0.5, and at ss, 0 C the same nfet carries 0.30 nA/um, so no ratio of the two serves both
+corners. The set logic reads a held set correctly from 0.40 V at both ff crossings (scratch
+runs of the detector deck at 0.35 to 0.50 V), which lies 165 mV under set 0's failure voltage
+there, and the crossed corners hold the detector at the 0.50 V code at ff as well as at
+0.30 V.
+
+Three changes to the chain were tried at sf, 0 C, each by editing the device sizes in the
+extraction (scratch runs of the detector deck at sf, 0 C at both supplies and at ss_cold;
+the unchanged extraction gave 10.05, 10.31 and 8.02 us there):
+
+* The canary's sense pull-up 1.5, 2, 2.5, 3.5, 4 and 6 um wide instead of 3 um: 11.4 to
+  16.3 us at sf, 0 C. A narrower pull-up lifts the set line more slowly, and a wider one
+  loads q, which the n-stress lowers at about 6.6 mV/us.
+* The nor's pull-downs 3, 4, 5 and 8 um wide instead of 6 um: 9.86 and 10.13 us at 3 um,
+  with ss_cold at 9.35 us, and 10.03 to 10.29 us at the others. A narrower pull-down takes
+  less of the set line's charge and pulls ``senseb`` down more slowly.
+* The sense pull-down at l=1 instead of 0.5, alone and with 4 um nor pull-downs: 10.00 and
+  10.25 us, and 9.85 and 10.11 us with ss_cold at 8.68 us.
+
+None meets 10 us at 1.98 V. About 7.4 us of the 10 us pass while the sense pull-up lifts
+the set line (28 fF of wiring across the bank for canary 0 of set 0) as q falls, so the
+stage that sets the figure is the canary's own, and a shorter set line or a faster q needs a
+new layout of the bank. The miss stays listed with its best figure, 9.85 and 10.11 us.
+
 Loop runs slower in the CI of commit cfffccc
 --------------------------------------------
 
@@ -652,3 +681,28 @@ cost about twenty time points) the loop runs took 34,352 to 37,777 iterations an
 mismatch samples 43,630 and 44,825, against 40,000 (``signoff sim`` of ``loop`` on the tree
 of commit 3c17b8c, schematic). The 0.5 us step limit sets a floor in the quiet stretches and
 the 16 reads take about a third of the points.
+
+Loop misses at the crossed corners
+----------------------------------
+
+Not fixed. The whole loop, run once with the checkerboard at each crossed corner (``signoff
+sim`` of ``loop``, this tree, extraction), settled with every bit right at sf, 70 C and at
+the three fs crossings, and missed at the other five:
+
+* At sf, 0 C, at both supplies, the search had not settled after the bench's 90 cycles. The
+  lookout read failed only with the rail at 488 mV, the first paced decision then found the
+  group failing, and the search went back to code 31 and came down three cycles a code. Near
+  their failure voltages the canaries there read failed only after 1.1 to 1.5 ms. A scratch
+  run with a 150-cycle window parked at code 17 (640 mV) after about 92 cycles with every
+  bit right.
+* At ss, 0 C with low resistors set 4 read failed inside the hold at code 18, the soft
+  failure that passes at ss_cold by 0.1 us ("Soft failure at ss_cold").
+* At both ff, 70 C crossings 128 bits read wrong. In a rerun with storage nodes saved every
+  odd-row cell flipped within one 53 ns step with the rail at 720 mV, the solver's jump of
+  "Checkerboard read half wrong at ff_hot". With a 0.25 us step limit the same deck read
+  every bit right in 41,045 iterations, 13% more than with the 0.5 us limit, and the loop
+  runs are already over their iteration budget.
+
+The first two need canaries that fail sharply at the cold corners, which is the canary
+redesign that ``canary_tracking`` describes. All three are listed as ``crossed_loop``, with
+the figures in the crossed corners.

@@ -94,13 +94,21 @@ tracked the tail (set 4 55 to 107 mV above it at the five corners) was built and
 the loop, and was taken out because its loop runs reached the bench's time limit (design
 failures, "Tracking canaries miss the loop's time limit").
 
+At the crossed corners (`make crossed`, outside CI) the regulator, the references, the drawn
+core's release and the array's margin hold everywhere. The detector misses 10 us at sf, 0 C
+(10.05 and 10.31 us) and reads a held set as failed at the 0.30 V code at ff, 70 C. At sf,
+0 C the sets fail out of ladder order on the sweep's 45 us dwell, and the loop is unsettled
+after its 90 cycles there. At ss, 0 C with low resistors set 4 fails in the hold, and at both
+ff, 70 C crossings a solver jump flips half the array. Each is listed, with its figures in
+`doc/crossed_corners.rst`.
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | builds the controller and the loop sequencer for ngspice's `d_cosim`, the controller test, the retention model and its tests, and the canary core's GDS and LVS netlist |
 | `make loop` | runs the whole loop at the typical corner, both patterns, and prints its figures |
-| `make crossed` | runs the short benches at the crossed corners of `benches/crossed.toml`, outside CI (results in `doc/crossed_corners.rst`) |
+| `make crossed` | runs each block's short benches, the drawn core's release bench and the loop (checkerboard) at the crossed corners of `benches/crossed_corners.toml`, outside CI (results in `doc/crossed_corners.rst`) |
 | `make check` | runs the project's tests and then `signoff run`, whole, on each configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 
 The project needs `signoff`, the sign-off command installed on the development machines,
