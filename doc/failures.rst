@@ -302,7 +302,7 @@ pull-up 0.42 um wide, then took about 8 us to lift its line across the bank to t
 threshold, and the nor, the set inverter and the shifter took about 4, 2.5 and 3.5 us. The
 sense pull-up was made 1.26 um wide and its pull-down given l=0.5, which carries six times the
 current of l=0.15 at 0.30 V, ss, 0 C, the nor's pull-downs 3 um, the set inverter 3 um on
-both sides, and the shifter's inputs 6 um. That core (26,598 um2, DRC and LVS clean) resolved
+both sides, and the shifter's inputs 6 um. That core (26,598 um2, no violation in signoff's DRC, LVS clean) resolved
 in 8.71 us with the clock started as the next section describes (CI run of commit cfffccc,
 core's configuration), where the first drawn core gives 16.2 us. The figure rested on the
 release kick of "Drawn core flipped at every release", and the sizes that replaced these are
@@ -553,7 +553,7 @@ The canary's channel now has vss tracks on both sides of the n-stress bias, and 
 the cell supply and the p-stress bias. The ``write_n`` tracks couple 4.5 fF into the bias
 over the whole bank, and the release bench counts no failed set at any of the five corners
 (``signoff sim`` of ``release`` on the extraction of this tree). The core, with the set logic
-of the next entry, is 29,395 um2 and passes DRC and LVS (``signoff run`` of its configuration).
+of the next entry, is 29,395 um2 and passes signoff's DRC and LVS (``signoff run`` of its configuration).
 
 Detector slow without the release kick
 --------------------------------------
@@ -593,7 +593,7 @@ per-set ladder taps (plain taps 21 to 34 units and hvt taps 33 to 44 units under
 and a cut-off that opens a flipped canary's p-stress. Its five-corner sweep (45 us dwell,
 schematic with the drawn cell's wiring estimates) put set 4 at 475, 405, 545, 345 and 715 mV
 at tt, ss_cold, ff_hot, sf_hot and fs_hot, 55 to 107 mV above the tail, with sets in ladder
-order, and its drawn core (57,883 um2) passed DRC, LVS and the detector row (8.66 us, scratch
+order, and its drawn core (57,883 um2) passed signoff's DRC, LVS and the detector row (8.66 us, scratch
 run on the extraction). In a ``.ci/run`` on a clean clone of commit 705345e, stopped after the
 loop runs, every loop run that ended settled one code above set 4 with 0 read errors: codes
 9, 8, 12, 3 and 20 (rails 481, 451, 546, 361 and 691 mV) and code 11 (531 mV) in the tt

@@ -116,6 +116,14 @@ with ngspice 45, Icarus Verilog 13, Yosys and the SKY130 kit under `$PDK_ROOT`. 
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that
 failed is on the list of open items in `signoff/pending`, which CI prints.
 
+The KLayout deck that `signoff` runs for DRC has no rule for the enclosure of diffusion or
+tap by its implant (the kit's psd.5a, psd.5b, nsd.5a and nsd.5b: 0.125 um, butting edges
+aside).
+`layout/implant_check.py` stands in for it. The tests run it on small cases with known
+answers, on missing and garbled files, on the drawn core's GDS, which must give no violation,
+and on a copy of the layout script with `tests/faults/tap_flush_layout.patch` applied, which
+must give ten.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -127,5 +135,5 @@ failed is on the list of open items in `signoff/pending`, which CI prints.
 | `model/` | hold SNM statistics and the 32 kb retention tail |
 | `signoff/` | the signoff configurations (`rudlow.toml` for the whole IP, `rudlow_canary_core.toml` for the drawn core), the copies of the locked limits, and the open items |
 | `tests/` | measurement and controller tests, with their inputs in `tests/cases/` |
-| `layout/` | the klayout.db script that draws the canary core, and the script that writes its netlist for LVS |
+| `layout/` | the klayout.db script that draws the canary core, the script that writes its netlist for LVS, and the implant enclosure check |
 | `doc/` | design review, design failures, the crossed-corner runs and a picture of the drawn canary core |
