@@ -357,11 +357,10 @@ class RowCell:
             while x < width - 0.3:
                 draw.mcon(x, rail_y)
                 x += 0.36
-        # the p tap stops 0.135 short of the cell's ends: psdm, which ends there, then
-        # encloses it by 0.125 (psd.5b) at a row's end, and abutted cells' taps stay
-        # 0.27 apart (difftap.3)
-        draw.box("tap", 0.135, -0.205, width - 0.135, 0.205)
-        draw.box("psdm", 0, -0.33, width, 0.33)
+        # the p tap runs to the cell's ends and joins its neighbours'; its psdm runs 0.125
+        # past them, so that it encloses the tap by 0.125 (psd.5b) where a row ends
+        draw.box("tap", 0, -0.205, width, 0.205)
+        draw.box("psdm", -0.125, -0.33, width + 0.125, 0.33)
         x = 0.3
         while x < width - 0.3:
             draw.square("licon", x, 0, 0.085)
