@@ -553,7 +553,7 @@ The canary's channel now has vss tracks on both sides of the n-stress bias, and 
 the cell supply and the p-stress bias. The ``write_n`` tracks couple 4.5 fF into the bias
 over the whole bank, and the release bench counts no failed set at any of the five corners
 (``signoff sim`` of ``release`` on the extraction of this tree). The core, with the set logic
-of the next entry, is 29,395 um2 and passes signoff's DRC and LVS (``signoff run`` of its configuration).
+of the next entry, was 29,395 um2 and passed signoff's DRC and LVS (``signoff run`` of its configuration).
 
 Detector slow without the release kick
 --------------------------------------
