@@ -66,7 +66,8 @@ def main(argv):
         print("implant_check: %s" % error, file=sys.stderr)
         return 2
     for rule, x, y, distance in found:
-        print("%s at (%.3f, %.3f): enclosure %.3f um, under 0.125" % (rule, x, y, distance))
+        print("%s at (%.3f, %.3f): enclosure %.3f um, under %.3f"
+              % (rule, x, y, distance, ENCLOSURE_DBU / 1000))
     print("%d violations" % len(found))
     return 1 if found else 0
 
